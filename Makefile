@@ -1,0 +1,59 @@
+# crave build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM_HOME ?= $(CURDIR)/build/xschem_home
+
+CELLS := crave8t
+BENCHES := leak
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists benches layout test signoff check pending clean
+
+all: netlists benches layout
+
+netlists: $(NETLISTS)
+benches: $(DECKS)
+layout: $(LAYOUTS)
+
+# Netlist schematics with the kit's xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1" -o $(@D) -N $(@F) $<
+	@test -s $@
+
+build/benches/%.spice: xschem/tb_%.sch xschem/crave8t.sch xschem/crave8t.sym
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# Paint layouts with Magic
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/crave8t.toml
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"
+
+check: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/crave8t.toml
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""crave: sizing of sub-threshold SRAM cells"""

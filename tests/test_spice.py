@@ -1,0 +1,114 @@
+"""ngspice runner"""
+
+from pathlib import Path
+
+import pytest
+
+from crave import spice
+
+DIVIDER = """* runner check
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+{lines}
+.endc
+.end
+"""
+
+
+def deck(*lines):
+    """Return a divider deck whose control block ends with lines"""
+    return DIVIDER.format(lines="\n".join(lines))
+
+
+def refusal(*args, **kwargs):
+    """Return the message of the SpiceError that a run raises"""
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run(*args, **kwargs)
+    return str(error.value)
+
+
+def test_missing_deck(tmp_path, report):
+    message = refusal(tmp_path / "nothere.spice")
+    report(f"missing deck: {message}")
+    assert "not found" in message
+
+
+def test_garbled_figure(report):
+    message = refusal(deck("echo half = 0.5.1"), expect=["half"])
+    report(f"garbled figure: {message}")
+    assert "cannot read the value of half" in message
+
+
+def test_garbled_lines_are_refused():
+    for line in ["leak_pa = 1.2.3", "leak_pa = nan", "leak_pa = ", "leak_pa = 3 pA"]:
+        with pytest.raises(spice.SpiceError):
+            spice.figures(line)
+    with pytest.raises(spice.SpiceError, match="printed twice"):
+        spice.figures("leak_pa = 1\nleak_pa = 2")
+    assert spice.figures("leak_pa = 2.5e-01\nDoing analysis at TEMP = 27.000000") == {"leak_pa": 0.25}
+
+
+def test_missing_figure(report):
+    message = refusal(deck("let half = v(b)"), expect=["half"])
+    report(f"missing figure: {message}")
+    assert "figures half missing" in message
+
+
+def test_nonzero_exit(report):
+    message = refusal(deck("let half = v(b)", "print half", "quit 3"), expect=["half"])
+    report(f"exit 3: {message}")
+    assert "exited with 3" in message
+
+
+def test_ngspice_error(report):
+    message = refusal(deck("print v(nothere)", "let half = v(b)", "print half"), expect=["half"])
+    report(f"unknown vector: {message}")
+    assert "reported an error" in message
+
+
+def test_unknown_kit(report):
+    message = refusal(deck("print v(b)"), kit="nokit")
+    report(f"nokit: {message}")
+    assert "unknown kit 'nokit'" in message
+
+
+def test_unknown_corner(report):
+    message = refusal(deck("print v(b)"), corner="slow")
+    report(f"corner slow: {message}")
+    assert "unknown corner 'slow'" in message
+
+
+def test_missing_ngspice(monkeypatch, report):
+    monkeypatch.setenv("PATH", "")
+    message = refusal(deck("print v(b)"))
+    report(f"empty PATH: {message}")
+    assert "ngspice not found" in message
+
+
+def test_mismatch_needs_seed():
+    assert "fixed seed" in refusal(deck("print v(b)"), mismatch=True)
+
+
+def test_deck_models_are_refused():
+    text = deck("print v(b)").replace("v1 a 0 1", ".lib /nowhere/models.spice tt\nv1 a 0 1")
+    assert "supplies models" in refusal(text)
+
+
+def test_wrapper_deck(built, tmp_path):
+    result = spice.run(Path(built / "build/benches/leak.spice"), corner="ss", temp=-40,
+                       params={"vdd": 0.3}, cells=[built / "build/netlist/crave8t.spice"],
+                       mismatch=True, seed=7, folder=tmp_path, expect=["leak_pa"])
+    wrapper = (result.folder / "run.sp").read_text()
+
+    # Check the wrapper against the request
+    assert result.folder.parent == tmp_path
+    assert wrapper.splitlines()[0].startswith("** sch_path:")
+    assert " ss_mm\n" in wrapper and ".option seed=7\n" in wrapper and ".temp -40\n" in wrapper
+    assert ".option gmin=1e-15 abstol=1e-15\n" in wrapper
+    assert wrapper.count(".subckt crave8t") == 0 and wrapper.rstrip().endswith(".param vdd=0.3\n.end")
+    assert "set num_threads=1" in (result.folder / ".spiceinit").read_text()
+    assert result.figures["qb0_v"] == pytest.approx(0.3, abs=0.03)
+    assert result.figures["leak_pa"] == max(result.figures["i0_pa"], result.figures["i1_pa"])

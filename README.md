@@ -1,0 +1,63 @@
+# crave
+
+crave (Cell Retention And Voltage Estimator) sizes sub-threshold SRAM cells for sensor nodes whose memory sleeps at a retention supply between short active bursts. It is proved on crave8t, a decoupled-read 8T cell drawn, laid out and signed off on SKY130 with nfet_01v8 and pfet_01v8 under ordinary logic rules.
+
+## The cell
+
+crave8t is a 6T latch with a differential write port and a two-transistor read buffer whose gate sits on Q. RBL discharges when Q is 1 and RWL is asserted, so a read never disturbs the latch.
+
+| Port | Direction | Function |
+|---|---|---|
+| WWL | input | write word line, active high |
+| WBL, WBLB | inout | differential write bitlines |
+| RWL | input | read word line, active high |
+| RBL | output | single-ended read bitline, precharged high, falls when Q is 1 |
+| VDD | supply | cell supply, 0.35 V in retention and 0.5 V when active |
+| VSS | supply | ground and p-substrate tie |
+
+In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let them fall to VSS when the write drivers power down. The hold SNM and retention-voltage rows are to be measured with the write bitlines at both levels, reporting the worse, because at the sf corners a low write bitline raises the nominal retention voltage by about 20 mV (see the design review table, case S1). Those benches are not built yet.
+
+| Device | Type | W/L (um) | Role |
+|---|---|---|---|
+| MPL, MPR | pfet_01v8 | 0.42/0.25 | pull-up |
+| MNL, MNR | nfet_01v8 | 0.84/0.30 | pull-down |
+| MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
+| MRG, MRA | nfet_01v8 | 1.00/0.50 | read buffer and read access |
+
+The schematic is xschem/crave8t.sch and the layout is painted by the Magic script layout/crave8t.tcl.
+
+## Set-up
+
+You need Python 3.11, GNU make, and these tools on your PATH with a SKY130 PDK under `$PDK_ROOT` (sky130A): xschem, Magic, Netgen, ngspice, KLayout, and `signoff`, the sign-off command that judges the design. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+Two commands do all the set-up and the work.
+
+| Command | What it does |
+|---|---|
+| `make check` | installs nothing, builds every netlist and layout from source, runs the tests with pytest, runs `signoff run signoff/crave8t.toml` whole and prints signoff/pending |
+| `make signoff` | builds and signs off the cell, the main job until `crave size` lands |
+
+Install crave and its Python packages first with `python3 -m pip install -e ".[test]"`. The CI script .ci/run does that and then calls `make check`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | the cell schematic, its symbol and the testbenches |
+| layout/ | Magic Tcl scripts that paint the layouts |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| crave/ | the Python package |
+| tests/ | pytest tests, own cases in tests/cases, outside files in tests/fixtures, planted faults in tests/faults |
+| doc/ | the design review table, reports and recorded attempts |
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| leak | xschem/tb_leak.sch, netlisted to build/benches/leak.spice | leak_pa, the larger standby current of one cell over its two data states, in pA |
+
+Every ngspice run uses `gmin=1e-15` and `abstol=1e-15`, because the cell currents are picoamperes and the default gmin of 1e-12 S would hide them.
+
+## Open items
+
+signoff/pending lists every row of the specification, cell, fault and view that is not met or not built yet. `make pending` prints it. No release is cut while it holds a row.
