@@ -68,4 +68,29 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-CASES_TABLE
+The second review found three cases by reading the plan and the specification. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 28 22 16
+
+   * - Case
+     - Failing case
+     - Rule
+     - Run or test
+     - Status
+   * - S1
+     - The hold and drv benches keep WBL and WBLB at VDD, but a sensor node powers down its write drivers in sleep and the bitlines fall to VSS. The access device then leaks beside the off pull-down, and the pull-up of the slow pfet at sf must hold off more current.
+     - The hold and drv benches run with the write bitlines at VDD and again at VSS, and print the worse figure. The README states both levels as allowed in retention.
+     - ``python3 studies/sleep_bitlines.py`` on the schematic, nominal, no mismatch. The nominal retention voltage rose from 229.1 to 245.5 mV at sf_cold and from 125.0 to 146.4 mV at sf_hot with the bitlines at VSS, and moved by less than 6 mV at the other five corners.
+     - Not built. The rule is open under crave8t:spec:hold_snm and crave8t:spec:drv.
+   * - S2
+     - The behavioural Verilog and ``crave duty`` judge a whole array by the mean plus 3 sigma retention voltage of one cell. At that voltage about 0.135% of cells fail, so roughly 29% of 256-bit arrays lose a bit while the model keeps every bit.
+     - The array retention voltage comes from the cell's retention-voltage distribution at a stated array yield and the array's number of cells, and both the Verilog threshold and the margin of ``crave duty`` use it.
+     - None yet. Nothing was simulated, since neither view exists.
+     - Not built. Open under crave:unbuilt:view/verilog and crave:unbuilt:report/duty_cycle.
+   * - S3
+     - The Verilog model turns bits to X only below the retention voltage, so a write or a read at 0.35 V succeeds in the model while the cell is specified for access only at 0.5 V, where 150 mV less supply cuts the current about 60 times.
+     - The model has a minimum access supply of 500 mV. Below it a write turns the addressed word to X and a read returns X, and an Icarus test shows both.
+     - None yet. Nothing was simulated, since the view does not exist.
+     - Not built. Open under crave:unbuilt:view/verilog.
