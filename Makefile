@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_HOME ?= $(CURDIR)/build/xschem_home
 
 CELLS := crave8t
-BENCHES := leak
+BENCHES := leak hold
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)

@@ -33,12 +33,12 @@ Findings of the first review
      - major
      - Pull-up 0.42/0.25, with the write strength taken from the access devices.
      - The hold bench at sf_cold and fs_hot with 16 samples, schematic and extracted, and crave's 200-sample sizing run at mean minus 4.2 sigma.
-     - Not built. Open as crave8t:spec:hold_snm.
+     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. The 200-sample sizing run is not built yet and is open under crave:unbuilt:study/retention_sizing.
    * - R4
      - Two cells set with .ic to opposite states both settled at the metastable point in an operating point and drew 25 times the real leakage.
      - major
      - The DC and operating-point benches set their state with .nodeset, print Q and QB, and fail a run that did not settle in the intended full-rail state.
-     - LEAK_TESTS
+     - tests/test_leak.py. ``test_ic_only_is_refused`` runs the case tests/cases/leak_ic_only.sed, which sets both cells with .ic alone, and expects the state check to void the run. ``test_bench_matches_hand_sum`` compares both state currents at tt with a sum of single-device off-currents.
      - Built for the leak bench. The write bench follows the same rule when it lands.
    * - R5
      - A retention-voltage grid from 0.10 V to 0.40 V did not bracket the DRV at tt or at sf_cold.
@@ -83,7 +83,7 @@ The second review found three cases by reading the plan and the specification. E
      - The hold and drv benches keep WBL and WBLB at VDD, but a sensor node powers down its write drivers in sleep and the bitlines fall to VSS. The access device then leaks beside the off pull-down, and the pull-up of the slow pfet at sf must hold off more current.
      - The hold and drv benches run with the write bitlines at VDD and again at VSS, and print the worse figure. The README states both levels as allowed in retention.
      - ``python3 studies/sleep_bitlines.py`` on the schematic, nominal, no mismatch. The nominal retention voltage rose from 229.1 to 245.5 mV at sf_cold and from 125.0 to 146.4 mV at sf_hot with the bitlines at VSS, and moved by less than 6 mV at the other five corners.
-     - Not built. The rule is open under crave8t:spec:hold_snm and crave8t:spec:drv.
+     - Fixed in the hold bench, which sweeps both bitline levels and reports the worse (``test_post_script_takes_either_level`` in tests/test_snm.py). The drv bench is not built yet, so the rule stays open under crave8t:spec:drv.
    * - S2
      - The behavioural Verilog and ``crave duty`` judge a whole array by the mean plus 3 sigma retention voltage of one cell. At that voltage about 0.135% of cells fail, so roughly 29% of 256-bit arrays lose a bit while the model keeps every bit.
      - The array retention voltage comes from the cell's retention-voltage distribution at a stated array yield and the array's number of cells, and both the Verilog threshold and the margin of ``crave duty`` use it.

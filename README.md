@@ -15,7 +15,7 @@ crave8t is a 6T latch with a differential write port and a two-transistor read b
 | VDD | supply | cell supply, 0.35 V in retention and 0.5 V when active |
 | VSS | supply | ground and p-substrate tie |
 
-In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let them fall to VSS when the write drivers power down. The hold SNM and retention-voltage rows are to be measured with the write bitlines at both levels, reporting the worse, because at the sf corners a low write bitline raises the nominal retention voltage by about 20 mV (see the design review table, case S1). Those benches are not built yet.
+In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let them fall to VSS when the write drivers power down. The hold SNM row is measured with the write bitlines at both levels and reports the worse, because at the sf corners a low write bitline raises the nominal retention voltage by about 20 mV (see the design review table, case S1). The retention-voltage bench will do the same when it lands.
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
@@ -30,14 +30,20 @@ The schematic is xschem/crave8t.sch and the layout is painted by the Magic scrip
 
 You need Python 3.11, GNU make, and these tools on your PATH with a SKY130 PDK under `$PDK_ROOT` (sky130A): xschem, Magic, Netgen, ngspice, KLayout, and `signoff`, the sign-off command that judges the design. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-Two commands do all the set-up and the work.
+Install crave and its Python packages once from the repository root.
+
+```
+python3 -m pip install -e ".[test]"
+```
+
+Then two commands do the work.
 
 | Command | What it does |
 |---|---|
-| `make check` | installs nothing, builds every netlist and layout from source, runs the tests with pytest, runs `signoff run signoff/crave8t.toml` whole and prints signoff/pending |
-| `make signoff` | builds and signs off the cell, the main job until `crave size` lands |
+| `make signoff` | builds the cell from source and signs it off, the main job until `crave size` lands |
+| `make check` | builds every netlist and layout from source, runs the tests with pytest, runs `signoff run signoff/crave8t.toml` whole and prints signoff/pending |
 
-Install crave and its Python packages first with `python3 -m pip install -e ".[test]"`. The CI script .ci/run does that and then calls `make check`.
+The CI script .ci/run installs what it needs and then calls `make check`, so it passes on a fresh machine with an empty HOME.
 
 ## Repository
 
@@ -55,6 +61,9 @@ Install crave and its Python packages first with `python3 -m pip install -e ".[t
 | Bench | Deck | Figures |
 |---|---|---|
 | leak | xschem/tb_leak.sch, netlisted to build/benches/leak.spice | leak_pa, the larger standby current of one cell over its two data states, in pA |
+| hold | xschem/tb_hold.sch, netlisted to build/benches/hold.spice | snm_mv, snm_high_mv and snm_low_mv, the hold SNM and its two lobes, each the worse of the two write-bitline levels, in mV |
+
+The leak bench sets its two cells with .nodeset and refuses a run whose cells did not settle in opposite full-rail states, because .ic does not act in an operating point. The hold bench keeps the latch closed and forces Q, then QB, through resistors that switch between 1 mOhm and 1e18 Ohm, once with WBL and WBLB at VDD and once at VSS. Its post script, `python3 -m crave.post hold`, reads the four curves from the run folder and prints the figures. It fails with the reason when a curve is missing, empty, garbled or not monotonic.
 
 Every ngspice run uses `gmin=1e-15` and `abstol=1e-15`, because the cell currents are picoamperes and the default gmin of 1e-12 S would hide them.
 
