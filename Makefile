@@ -1,6 +1,8 @@
 # crave build and checks
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set, point it at the folder that holds sky130A)
+endif
 PDK ?= sky130A
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

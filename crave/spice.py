@@ -52,7 +52,9 @@ def models(kit, corner, mismatch):
         raise SpiceError(f"unknown kit {kit!r}, known kits: {', '.join(KITS)}")
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}, known corners: {', '.join(CORNERS)}")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KITS[kit]
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set, point it at the folder that holds the kits")
+    library = Path(os.environ["PDK_ROOT"]) / KITS[kit]
     if not library.is_file():
         raise SpiceError(f"model library of kit {kit} not found at {library}")
     section = f"{corner}_mm" if mismatch else corner

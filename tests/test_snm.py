@@ -35,19 +35,16 @@ def brute_force(forward, backward):
     def q_at(y):
         return np.interp(y, qb, q_of_qb)
 
-    low = 0.0
-    for y0 in np.arange(0, VDD, 2e-4):
-        x0 = q_at(y0)
-        fits = sides[y0 + sides <= qb_at(x0 + sides)]
-        if len(fits):
-            low = max(low, fits.max())
-    high = 0.0
-    for x0 in np.arange(0, VDD, 2e-4):
-        y0 = qb_at(x0)
-        fits = sides[x0 + sides <= q_at(y0 + sides)]
-        if len(fits):
-            high = max(high, fits.max())
-    return high, low
+    def largest(corner, bound):
+        # Slide the lower-left corner along one curve and grow the square under the other
+        best = 0.0
+        for start in np.arange(0, VDD, 2e-4):
+            fits = sides[start + sides <= bound(corner(start) + sides)]
+            if len(fits):
+                best = max(best, fits.max())
+        return best
+
+    return largest(qb_at, q_at), largest(q_at, qb_at)
 
 
 def write_vtc(path, sweep, output):

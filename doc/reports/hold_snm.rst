@@ -1,0 +1,81 @@
+Hold SNM at 0.4 V
+=================
+
+This report gives the hold SNM of crave8t at the seven locked corners, on the schematic and on the extracted layout, with 16 mismatch samples each. The figure is the smaller lobe of the butterfly, taken at the worse of the two write-bitline levels (VDD and VSS), as the hold bench prints it.
+
+Results
+-------
+
+The row hold_snm asks for at least 25 mV at mean minus 3 sigma. It is met at every corner on both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic mean (mV)
+     - Schematic sigma (mV)
+     - Schematic mean minus 3 sigma (mV)
+     - Extracted mean (mV)
+     - Extracted sigma (mV)
+     - Extracted mean minus 3 sigma (mV)
+   * - tt
+     - 156.2
+     - 5.2
+     - 140.5
+     - 158.0
+     - 5.1
+     - 142.6
+   * - ss_cold
+     - 140.0
+     - 7.4
+     - 117.9
+     - 144.8
+     - 9.4
+     - 116.6
+   * - ff_hot
+     - 143.9
+     - 6.2
+     - 125.4
+     - 143.9
+     - 4.8
+     - 129.4
+   * - sf_cold
+     - 73.5
+     - 8.3
+     - 48.6
+     - 78.5
+     - 10.2
+     - 48.0
+   * - sf_hot
+     - 124.7
+     - 6.7
+     - 104.5
+     - 128.6
+     - 8.6
+     - 102.9
+   * - fs_cold
+     - 138.1
+     - 8.7
+     - 111.8
+     - 137.4
+     - 5.7
+     - 120.4
+   * - fs_hot
+     - 92.5
+     - 8.2
+     - 67.9
+     - 91.4
+     - 6.1
+     - 73.0
+
+The worst corner is sf_cold, with its fast nfet and slow pfet, as the plan expected. Design review R3 asked for sf_cold and fs_hot on both netlists: at sf_cold the extracted cell gives 48.0 mV and at fs_hot 73.0 mV. At sf_cold the extracted mean minus 3 sigma lies 23 mV, or 2.3 sigma, above the limit, well clear of the 0.6 sigma standard error of a 16-sample estimate (design review R8). Mean minus 4.2 sigma there is 35.7 mV.
+
+How it was run
+--------------
+
+The figures come from commit bc788ba. The extracted ones come from ``signoff run signoff/crave8t.toml --only spec`` and the schematic ones from ``signoff sim signoff/crave8t.toml hold --schematic --samples 16``. Mean and sigma are read from the two bounds that each run's spec/values.csv holds, mean minus and plus 3 sigma.
+
+What was not run
+----------------
+
+crave's 200-sample run at mean minus 4.2 sigma is not built yet (crave:unbuilt:study/retention_sizing). At the cold corners some samples reach their first DC operating point only through ngspice's transient fallback, which signoff reports as a note in some runs. The sweeps that follow converge, and the curves pass the post script's monotonic check.

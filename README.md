@@ -24,7 +24,7 @@ In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let 
 | MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
 | MRG, MRA | nfet_01v8 | 1.00/0.50 | read buffer and read access |
 
-The schematic is xschem/crave8t.sch and the layout is painted by the Magic script layout/crave8t.tcl.
+The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The drawn cell is 7.15 um by 1.82 um, and its bounding box of 14.80 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
 
 ## Set-up
 
@@ -54,6 +54,7 @@ The CI script .ci/run installs what it needs and then calls `make check`, so it 
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | crave/ | the Python package |
 | tests/ | pytest tests, own cases in tests/cases, outside files in tests/fixtures, planted faults in tests/faults |
+| studies/ | short studies that run outside CI, such as the sleep bitline probe of the design review |
 | doc/ | the design review table, reports and recorded attempts |
 
 ## Benches
