@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists benches layout test signoff check pending clean
+.PHONY: all netlists benches layout test signoff check pending study clean
 
 all: netlists benches layout
 
@@ -47,6 +47,11 @@ test: all
 
 signoff: all
 	signoff run signoff/crave8t.toml
+
+# Run the retention sizing table and write its report
+study: all
+	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs --supplies 0.3:0.6:0.05 --vdd 0.35 \
+	  --out build/study --report doc/reports/retention_sizing.rst
 
 pending:
 	@echo "Open items in signoff/pending:"

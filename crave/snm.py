@@ -77,6 +77,49 @@ def lobes(forward, backward):
 
     forward holds Q swept and QB recorded, backward holds QB swept and Q recorded.
     """
+    u, gap, split = diagonals(forward, backward)
+    low, _ = lobe(gap[u < split][::-1])
+    high, _ = lobe(-gap[u >= split])
+    return Lobes(high=high * SCALE, low=low * SCALE)
+
+
+def squares(forward, backward):
+    """Return the largest square of each lobe as (lower-left Q, lower-left QB, side)
+
+    A closed lobe has no square and gives None.
+    """
+    u, gap, split = diagonals(forward, backward)
+    found = {}
+    for name, part, sense in (("low", u < split, 1), ("high", u >= split, -1)):
+        ordered = np.nonzero(part)[0]
+        if sense > 0:
+            ordered = ordered[::-1]
+        size, index = lobe(sense * gap[ordered])
+        if size <= 0:
+            found[name] = None
+            continue
+
+        # Turn the diagonal at this u back into the Q-QB plane
+        at = ordered[index]
+        lower = np.interp(u[at], *upper_and_lower(forward, backward, sense))
+        x0 = (lower + u[at]) * SCALE
+        y0 = (lower - u[at]) * SCALE
+        found[name] = (x0, y0, size * SCALE)
+    return found
+
+
+def upper_and_lower(forward, backward, sense):
+    """Return the rotated curve that bounds a lobe from below, as (u, v)"""
+    q, qb_of_q = vtc(*forward, name="forward VTC")
+    qb, q_of_qb = vtc(*backward, name="backward VTC")
+    if sense > 0:
+        u, v = rotate(q_of_qb, qb)
+        return u[::-1], v[::-1]
+    return rotate(q, qb_of_q)
+
+
+def diagonals(forward, backward):
+    """Return the rotated axis, the gap between the curves along it, and the split"""
     q, qb_of_q = vtc(*forward, name="forward VTC")
     qb, q_of_qb = vtc(*backward, name="backward VTC")
 
@@ -94,10 +137,7 @@ def lobes(forward, backward):
     gap = np.interp(u, u_forward, v_forward) - np.interp(u, u_backward, v_backward)
 
     # Split at the metastable crossing
-    split = middle_crossing(u, gap)
-    low = lobe(gap[u < split][::-1])
-    high = lobe(-gap[u >= split])
-    return Lobes(high=high * SCALE, low=low * SCALE)
+    return u, gap, middle_crossing(u, gap)
 
 
 def middle_crossing(u, gap):
@@ -111,7 +151,7 @@ def middle_crossing(u, gap):
 
 
 def lobe(gap):
-    """Return the largest diagonal of one lobe, ordered from the split outwards
+    """Return the largest diagonal of one lobe and its index, ordered from the split outwards
 
     Drop the outer tail first, where the curves run together towards a rail, because
     it climbs to zero from below and would mask a closed lobe as an empty one.
@@ -121,7 +161,8 @@ def lobe(gap):
     end = len(gap) - 1
     while end > 0 and gap[end - 1] < gap[end]:
         end -= 1
-    return float(np.max(gap[: end + 1]))
+    index = int(np.argmax(gap[: end + 1]))
+    return float(gap[index]), index
 
 
 def butterfly(forward_file, backward_file):

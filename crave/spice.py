@@ -1,19 +1,28 @@
 """ngspice runs of benches"""
 
+import functools
 import math
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+from spicelib.sim.simulator import SpiceSimulatorError
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs"
+LIMITS = ROOT / "signoff" / "crave8t.limits.toml"
 
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = PROCESSES
+ROOM = 27
 OPTIONS = "gmin=1e-15 abstol=1e-15"
 TIMEOUT = 1800
 
@@ -25,7 +34,14 @@ set num_threads=1
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)(.*)$")
 TRAILER = re.compile(r"(\s+\w+=\s*\S+)*\s*")
 ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*warning from checkvalid", re.IGNORECASE)
+LOST = re.compile(r"^\s*No \.measure possible", re.IGNORECASE)
+REPORT = re.compile(r"^\s*(Total (analysis|elapsed) time|Total DRAM available|DRAM currently available"
+                    r"|(Maximum|Current) ngspice program size|Shared ngspice pages|Text \(code\) pages"
+                    r"|Stack|Library pages)\b[^=]*=")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
+
+ANALYSES = (".op", ".dc", ".tran", ".ac", ".noise", ".tf", ".sens", ".pz", ".disto", ".sp")
+MEASURES = (".meas", ".measure")
 
 
 class SpiceError(RuntimeError):
@@ -46,12 +62,80 @@ class Result:
     log: str
 
 
+class Corner(NamedTuple):
+    """A locked corner of the limits file"""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """Return the locked corners of a limits file, in the file's order"""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"limits file {path} not found")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"cannot read limits file {path}: {error}") from None
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpiceError(f"limits file {path} locks no [[corner]]")
+
+    # Check each corner before handing it out
+    found = []
+    for index, entry in enumerate(entries, 1):
+        where = f"corner {index} of {path}"
+        if not isinstance(entry, dict):
+            raise SpiceError(f"{where} is not a table")
+        missing = [key for key in Corner._fields if key not in entry]
+        if missing:
+            raise SpiceError(f"{where} lacks {', '.join(missing)}")
+        name, process, vdd, temp = (entry[key] for key in Corner._fields)
+        if not isinstance(name, str) or not NAME.match(name):
+            raise SpiceError(f"{where} has the name {name!r}, which is not a plain name")
+        if process not in PROCESSES:
+            raise SpiceError(f"corner {name} of {path} has process {process!r}, "
+                             f"known processes: {', '.join(PROCESSES)}")
+        for key, value in (("vdd", vdd), ("temp", temp)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpiceError(f"corner {name} of {path} has {key} = {value!r}, which is not a number")
+        if vdd <= 0:
+            raise SpiceError(f"corner {name} of {path} has a supply of {vdd} V")
+        if name in (corner.name for corner in found):
+            raise SpiceError(f"corner {name} is locked twice in {path}")
+        found.append(Corner(name, process, vdd, temp))
+    return tuple(found)
+
+
+def condition(corner, temp=None, limits=LIMITS):
+    """Return the process and temperature of a process name or a locked corner
+
+    A process name runs at temp, 27 C if none is given. A locked corner sets its own
+    temperature, so a temp given with it raises. tt is read as the process, which the
+    locked tt corner matches at 27 C.
+    """
+    if corner in PROCESSES:
+        return corner, ROOM if temp is None else temp
+    locked = {entry.name: entry for entry in corners(limits)}
+    if corner not in locked:
+        known = list(dict.fromkeys(PROCESSES + tuple(locked)))
+        raise SpiceError(f"unknown corner {corner!r}, known corners: {', '.join(known)}")
+    entry = locked[corner]
+    if temp is not None:
+        raise SpiceError(f"corner {corner} sets its own temperature of {entry.temp:g} C, "
+                         f"which conflicts with temp={temp!r}; leave temp out or give a process name")
+    return entry.process, entry.temp
+
+
 def models(kit, corner, mismatch):
     """Return the .lib line of a kit's corner section"""
     if kit not in KITS:
         raise SpiceError(f"unknown kit {kit!r}, known kits: {', '.join(KITS)}")
-    if corner not in CORNERS:
-        raise SpiceError(f"unknown corner {corner!r}, known corners: {', '.join(CORNERS)}")
+    if corner not in PROCESSES:
+        raise SpiceError(f"unknown corner {corner!r}, known corners: {', '.join(PROCESSES)}")
     if not os.environ.get("PDK_ROOT"):
         raise SpiceError("PDK_ROOT is not set, point it at the folder that holds the kits")
     library = Path(os.environ["PDK_ROOT"]) / KITS[kit]
@@ -101,6 +185,54 @@ def body(lines, cells):
     return kept
 
 
+def measure_cards(lines):
+    """Move the analyses and .meas cards of a deck without a control block into one
+
+    spicelib always starts ngspice with -r, and in batch mode ngspice then refuses every
+    .meas card ("No .measure possible in batch mode (-b) with -r rawfile set!"), so their
+    figures would be lost. The meas command of a control block is not affected. Each
+    analysis becomes a command in card order, and each measure follows the last analysis
+    of its kind.
+    """
+    keywords = [line.split()[0].lower() if line.split() else "" for line in lines]
+    if not any(keyword in MEASURES for keyword in keywords):
+        return lines
+    if ".control" in keywords:
+        raise SpiceError("deck has .meas cards beside a .control block, and ngspice drops them "
+                         "under spicelib's -r rawfile; write them as meas commands in the block")
+
+    # Gather the cards with their continuation lines
+    kept, analyses, measures = [], [], []
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if line.lstrip().startswith("+") and current is not None:
+            current[-1] += " " + line.lstrip()[1:].strip()
+        elif keyword in ANALYSES:
+            analyses.append(line.strip()[1:])
+            current = analyses
+        elif keyword in MEASURES:
+            measures.append("meas " + " ".join(words[1:]))
+            current = measures
+        else:
+            kept.append(line)
+            current = None
+
+    # Follow the last analysis of each kind with its measures
+    control = [".control"]
+    last = {analysis.split()[0].lower(): index for index, analysis in enumerate(analyses)}
+    for measure in measures:
+        kind = measure.split()[1].lower() if len(measure.split()) > 1 else ""
+        if kind not in last:
+            raise SpiceError(f"{measure!r} has no .{kind} analysis in the deck")
+    for index, analysis in enumerate(analyses):
+        control.append(analysis)
+        control += [measure for measure in measures
+                    if last.get(measure.split()[1].lower()) == index]
+    return kept + control + [".endc"]
+
+
 def parameters(params):
     """Return .param lines for a dict of parameters"""
     lines = []
@@ -112,9 +244,15 @@ def parameters(params):
 
 
 def figures(log):
-    """Parse "name = number" lines of a log"""
+    """Parse "name = number" lines of a log
+
+    ngspice's closing resource report ("Stack = 0 bytes." and the like) is skipped. It went
+    to stderr once, but spicelib's -o writes stdout and stderr of ngspice into one log.
+    """
     found = {}
     for line in log.splitlines():
+        if REPORT.match(line):
+            continue
         match = FIGURE.match(line)
         if not match:
             continue
@@ -142,17 +280,37 @@ def last_error(log):
     return lines[-1] if lines else "no output"
 
 
-def run(deck, corner="tt", temp=27, params=None, cells=(), expect=(), kit="sky130",
+@functools.cache
+def simulator(ngspice, env):
+    """Return a spicelib simulator bound to one ngspice executable
+
+    spicelib picks its ngspice once at import and starts it without an environment of
+    its own, so the executable is bound here and OMP_NUM_THREADS goes in through env.
+    Its compatibility switch (-D ngbehavior) is dropped so that the run folder's
+    .spiceinit alone sets the mode.
+    """
+    class Ngspice(NGspiceSimulator):
+        spice_exe = [env, "OMP_NUM_THREADS=1", ngspice]
+        process_name = Path(ngspice).name
+
+    Ngspice.set_compatibility_mode(None)
+    return Ngspice
+
+
+def run(deck, corner="tt", temp=None, params=None, cells=(), expect=(), kit="sky130",
         mismatch=False, seed=None, folder=None, timeout=TIMEOUT):
     """Run a deck in ngspice and return its figures
 
-    deck is a Path to a deck file or the deck's text. cells are netlist files whose
-    subcircuits replace the deck's own copies. expect names the figures the run must print.
+    deck is a Path to a deck file or the deck's text. corner is a process name (tt, ss,
+    ff, sf, fs), run at temp or 27 C, or a locked corner of the limits file, which sets
+    the temperature itself. cells are netlist files whose subcircuits replace the deck's
+    own copies. expect names the figures the run must print.
     """
     params = dict(params or {})
 
     # Check the request before touching the disk
-    library = models(kit, corner, mismatch)
+    process, temp = condition(corner, temp)
+    library = models(kit, process, mismatch)
     if mismatch and seed is None:
         raise SpiceError("a mismatch run needs a fixed seed")
     lines = read_deck(deck)
@@ -167,9 +325,12 @@ def run(deck, corner="tt", temp=27, params=None, cells=(), expect=(), kit="sky13
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice not found on PATH")
+    env = shutil.which("env")
+    if env is None:
+        raise SpiceError("env not found on PATH, it starts ngspice with one thread")
 
     # Write the wrapper deck in a fresh run folder
-    parent = Path(folder) if folder else RUNS
+    parent = Path(folder).resolve() if folder else RUNS
     parent.mkdir(parents=True, exist_ok=True)
     where = Path(tempfile.mkdtemp(prefix="run_", dir=parent))
     header = [lines[0], library, f".option {OPTIONS}"]
@@ -181,32 +342,41 @@ def run(deck, corner="tt", temp=27, params=None, cells=(), expect=(), kit="sky13
         (where / "cells.spice").write_text("\n".join(cell_lines) + "\n")
         header.append(".include cells.spice")
     # Repeat the parameters after the body, because the last .param of a name wins over the deck's default
-    wrapper = header + body(lines, names) + parameters(params) + [".end"]
-    (where / "run.sp").write_text("\n".join(wrapper) + "\n")
+    wrapper = header + measure_cards(body(lines, names)) + parameters(params) + [".end"]
+    netlist = where / "run.sp"
+    netlist.write_text("\n".join(wrapper) + "\n")
     (where / ".spiceinit").write_text(SPICEINIT)
 
-    # Run one single-threaded ngspice
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # Run one single-threaded ngspice through spicelib
     try:
-        done = subprocess.run([ngspice, "-b", "run.sp"], cwd=where, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
+        code = simulator(ngspice, env).run(netlist, timeout=timeout, cwd=where, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran over {timeout} s in {where}", where) from None
-    log = done.stdout + done.stderr
-    (where / "run.log").write_text(log)
+    except (SpiceSimulatorError, OSError) as error:
+        raise SpiceError(f"cannot start ngspice through spicelib in {where}: {error}", where) from None
+
+    # Read the batch output (-o run.log) after the console (run.exe.log)
+    console = netlist.with_suffix(".exe.log")
+    output = netlist.with_suffix(".log")
+    batch = output.read_text(errors="replace") if output.is_file() else ""
+    log = (console.read_text(errors="replace") if console.is_file() else "") + batch
 
     # Refuse any sign of failure
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} in {where}: {last_error(log)}", where, log)
+    if code != 0:
+        raise SpiceError(f"ngspice exited with {code} in {where}: {last_error(log)}", where, log)
+    if not output.is_file():
+        raise SpiceError(f"ngspice wrote no log {output}", where, log)
     errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
     if errors:
         raise SpiceError(f"ngspice reported an error in {where}: {errors[0]}", where, log)
+    lost = [line.strip() for line in log.splitlines() if LOST.match(line)]
+    if lost:
+        raise SpiceError(f"ngspice dropped measures in {where}: {lost[0]}", where, log)
     try:
-        found = figures(done.stdout)
+        found = figures(batch)
     except SpiceError as error:
-        raise SpiceError(f"{error} in {where / 'run.log'}", where, log) from None
+        raise SpiceError(f"{error} in {output}", where, log) from None
     missing = [name for name in expect if name not in found]
     if missing:
-        raise SpiceError(f"figures {', '.join(missing)} missing from {where / 'run.log'}", where, log)
+        raise SpiceError(f"figures {', '.join(missing)} missing from {output}", where, log)
     return Result(found, where, log)
-

@@ -33,7 +33,7 @@ Findings of the first review
      - major
      - Pull-up 0.42/0.25, with the write strength taken from the access devices.
      - The hold bench at sf_cold and fs_hot with 16 samples, schematic and extracted, and crave's 200-sample sizing run at mean minus 4.2 sigma.
-     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. The 200-sample sizing run is not built yet and is open under crave:unbuilt:study/retention_sizing.
+     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. crave's 200-sample Monte Carlo is not built yet and is open under crave:unbuilt:study/tail_model.
    * - R4
      - Two cells set with .ic to opposite states both settled at the metastable point in an operating point and drew 25 times the real leakage.
      - major

@@ -1,5 +1,6 @@
 """Fixtures of the crave tests"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -30,3 +31,25 @@ def report(capsys):
         with capsys.disabled():
             print(f"\n  {text}", end="", flush=True)
     return say
+
+
+@pytest.fixture(scope="session")
+def device_sweeps(built, tmp_path_factory, pytestconfig):
+    """Sweep the cell's devices once a session at each corner asked for, at 0.4 V"""
+    from crave import device
+
+    cell = (built / "build/netlist/crave8t.spice").read_text()
+    devices = {name: (kind, float(width), float(length)) for name, kind, length, width in re.findall(
+        r"^X(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet|pfet)_01v8\s+L=(\S+)\s+W=(\S+)", cell, re.M)}
+    if not devices:
+        pytest.fail("no kit device with plain L= and W= found in build/netlist/crave8t.spice")
+    folder = tmp_path_factory.mktemp("device")
+    found = {}
+
+    def sweep(corner, temp):
+        if (corner, temp) not in found:
+            with pytestconfig.pluginmanager.getplugin("capturemanager").global_and_fixture_disabled():
+                print(f"\n  sweeping {len(devices)} devices at {corner}, {temp} C in one ngspice run", end="", flush=True)
+            found[corner, temp] = device.measure(devices, corner, temp, (0.4,), folder=folder)[0.4]
+        return found[corner, temp]
+    return sweep

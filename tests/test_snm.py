@@ -77,6 +77,18 @@ def test_piecewise_linear_square(report):
     assert lobes.high == pytest.approx(side, abs=0.5e-3)
 
 
+def test_squares_sit_where_the_hand_fit_puts_them(report):
+    ramp = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
+    found = snm.squares((SWEEP, ramp), (SWEEP, ramp))
+    report(f"linear ramps: squares {found}")
+
+    # Expect the low square at (0, 0.3) and the high one mirrored at (0.3, 0)
+    x0, y0, side = found["low"]
+    assert (x0, y0, side) == pytest.approx((0.0, 0.3, 0.1), abs=0.5e-3)
+    x0, y0, side = found["high"]
+    assert (x0, y0, side) == pytest.approx((0.3, 0.0, 0.1), abs=0.5e-3)
+
+
 @pytest.fixture(scope="module")
 def butterfly(built):
     """Run the hold bench once at tt and 0.4 V on the schematic"""

@@ -1,10 +1,13 @@
 """ngspice runner"""
 
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from crave import spice
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/crave8t.limits.toml"
 
 DIVIDER = """* runner check
 v1 a 0 1
@@ -112,3 +115,106 @@ def test_wrapper_deck(built, tmp_path):
     assert "set num_threads=1" in (result.folder / ".spiceinit").read_text()
     assert result.figures["qb0_v"] == pytest.approx(0.3, abs=0.03)
     assert result.figures["leak_pa"] == max(result.figures["i0_pa"], result.figures["i1_pa"])
+
+
+def test_corner_list_matches_limits(report):
+    locked = tomllib.loads(LIMITS.read_text())["corner"]
+    expected = [(entry["name"], entry["process"], entry["vdd"], entry["temp"]) for entry in locked]
+    found = [tuple(corner) for corner in spice.corners()]
+    report("locked corners: " + ", ".join(f"{name} ({process}, {vdd} V, {temp} C)"
+                                          for name, process, vdd, temp in found))
+    assert found == expected
+
+
+def test_corner_conditions():
+    # Resolve each locked corner to its own process and temperature
+    for corner in spice.corners():
+        assert spice.condition(corner.name) == (corner.process, corner.temp)
+
+    # Run a process name at 27 C unless a temperature is given
+    assert spice.condition("sf") == ("sf", 27)
+    assert spice.condition("sf", 85) == ("sf", 85)
+    assert spice.condition("tt", -40) == ("tt", -40)
+
+
+def test_locked_corner_sets_temperature(tmp_path, report):
+    result = spice.run(deck("let half = v(b)", "print half"), corner="ss_cold", folder=tmp_path,
+                       expect=["half"])
+    wrapper = (result.folder / "run.sp").read_text()
+    report(f"ss_cold: half {result.figures['half']}, "
+           f"{[line for line in result.log.splitlines() if 'TEMP =' in line][0].strip()}")
+    assert " ss\n" in wrapper and ".temp -40\n" in wrapper
+    assert "Doing analysis at TEMP = -40.000000" in result.log
+
+    # Check that the run folder's .spiceinit, not spicelib's -D switch, sets the mode
+    assert "Compatibility modes selected: hs a" in result.log
+
+
+def test_unknown_corner_lists_known(report):
+    message = refusal(deck("print v(b)"), corner="ss_hot")
+    report(f"corner ss_hot: {message}")
+    for name in spice.PROCESSES + tuple(corner.name for corner in spice.corners()):
+        assert name in message
+
+
+@pytest.mark.parametrize("temp", [27, 85])
+def test_locked_corner_refuses_temp(report, temp):
+    message = refusal(deck("print v(b)"), corner="ff_hot", temp=temp)
+    report(f"ff_hot at temp={temp}: {message}")
+    assert "conflicts" in message
+
+
+BAD_LIMITS = {
+    "missing": None,
+    "garbled": "[[corner]\nname = tt\n",
+    "no corner": 'kit = "sky130"\n',
+    "unknown process": '[[corner]]\nname = "xx_hot"\nprocess = "xx"\nvdd = 0.5\ntemp = 85\n',
+    "no temp": '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 0.5\n',
+    "text temp": '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 0.5\ntemp = "cold"\n',
+    "zero supply": '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 0\ntemp = -40\n',
+    "twice": '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.5\ntemp = 27\n' * 2,
+}
+
+
+@pytest.mark.parametrize("case", BAD_LIMITS)
+def test_bad_limits_file(tmp_path, report, case):
+    path = tmp_path / "limits.toml"
+    if BAD_LIMITS[case] is not None:
+        path.write_text(BAD_LIMITS[case])
+    with pytest.raises(spice.SpiceError) as error:
+        spice.corners(path)
+    report(f"{case} limits: {error.value}")
+
+
+BATCH = """* batch measures
+v1 a 0 dc 0
+r1 a b 1k
+r2 b 0 1k
+.dc v1 0 1 0.5
+.meas dc half find v(b)
++ at=1
+.end
+"""
+
+
+def test_batch_measures_survive_rawfile(report):
+    result = spice.run(BATCH, expect=["half"])
+    wrapper = (result.folder / "run.sp").read_text()
+    report(f"batch .meas: half {result.figures['half']}")
+    assert "dc v1 0 1 0.5\nmeas dc half find v(b) at=1\n.endc" in wrapper
+    assert result.figures["half"] == pytest.approx(0.5)
+
+
+def test_measures_beside_control_are_refused():
+    text = deck("print v(b)").replace(".control", ".dc v1 0 1 0.5\n.meas dc half find v(b) at=1\n.control")
+    assert "meas commands in the block" in refusal(text)
+
+
+def test_measure_without_analysis_is_refused():
+    assert "has no .tran analysis" in refusal(BATCH.replace(".meas dc", ".meas tran"))
+
+
+def test_timeout(report):
+    message = refusal(deck("print v(b)"), timeout=0.05)
+    report(f"timeout 0.05 s: {message}")
+    assert "ran over" in message

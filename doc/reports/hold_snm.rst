@@ -78,4 +78,4 @@ The figures come from commit bc788ba. The extracted ones come from ``signoff run
 What was not run
 ----------------
 
-crave's 200-sample run at mean minus 4.2 sigma is not built yet (crave:unbuilt:study/retention_sizing). At the cold corners some samples reach their first DC operating point only through ngspice's transient fallback, which signoff reports as a note in some runs. The sweeps that follow converge, and the curves pass the post script's monotonic check.
+crave's 200-sample run at mean minus 4.2 sigma is not built yet (crave:unbuilt:study/tail_model). At the cold corners some samples reach their first DC operating point only through ngspice's transient fallback, which signoff reports as a note in some runs. The sweeps that follow converge, and the curves pass the post script's monotonic check.

@@ -1,0 +1,157 @@
+"""Sub-threshold device fit"""
+
+import numpy as np
+import pytest
+
+from crave import device
+
+VDD = 0.4
+VT = device.thermal_voltage(27)
+
+
+def synthetic(model, vdd=VDD, floor=True):
+    """Return the sweep that a device of the given model would give, gmin floor included"""
+    voltage = np.linspace(0, vdd, int(round(vdd / device.STEP)) + 1)
+    extra = device.gmin() if floor else 0.0
+
+    def current(vgs, vds):
+        return model.current(vgs, vds) + extra * vds
+
+    drains = [(bias * vdd, voltage, current(bias * vdd, voltage)) for bias in device.DRAIN_BIASES]
+    return device.Sweep(model.kind, model.w, model.l, model.temp, vdd,
+                        (voltage, current(voltage, vdd)), drains)
+
+
+def test_hand_calculation_of_one_nfet(device_sweeps, report):
+    sweep = device_sweeps("tt", 27)["MNL"]
+    fitted = device.fit_sweep(sweep, "MNL")
+
+    # Take I0 and n from two points of the gate sweep at V_DS = VDD
+    voltage, current = sweep.gate
+    v1, v2 = 0.10, 0.30
+    i1, i2 = np.interp([v1, v2], voltage, current)
+    n = (v2 - v1) / (VT * np.log(i2 / i1))
+    i0 = i1 * np.exp(-v1 / (n * VT)) / (1 - np.exp(-VDD / VT))
+
+    # Take eta from two points of the drain sweep at V_GS = VDD/2
+    bias, drain_voltage, drain_current = sweep.drain[0]
+    d1, d2 = 0.15, 0.35
+    j1, j2 = np.interp([d1, d2], drain_voltage, drain_current)
+    diffusion = (1 - np.exp(-d2 / VT)) / (1 - np.exp(-d1 / VT))
+    eta = np.log(j2 / j1 / diffusion) / (d2 - d1) * n * VT
+    i0_dibl = i0 * np.exp(-eta * VDD / (n * VT))
+
+    paper, dibl = fitted["paper"], fitted["dibl"]
+    report(f"MNL at tt: hand n {n:.4f} I0 {i0:.3e} A eta {eta:.4f}, "
+           f"fit n {paper.n:.4f} I0 {paper.i0:.3e} A, with DIBL n {dibl.n:.4f} I0 {dibl.i0:.3e} A eta {dibl.eta:.4f}")
+    assert sweep.kind == "nfet" and (sweep.w, sweep.l) == (0.84, 0.30)
+    assert bias == pytest.approx(VDD / 2)
+    assert paper.eta == 0
+    assert paper.n == pytest.approx(n, abs=0.03)
+    assert paper.i0 == pytest.approx(i0, rel=0.15)
+    assert dibl.n == pytest.approx(n, abs=0.03)
+    assert dibl.eta == pytest.approx(eta, abs=0.005)
+    assert dibl.i0 == pytest.approx(i0_dibl, rel=0.15)
+
+
+def test_fit_recovers_a_known_model(report):
+    truth = device.Model("pfet", 0.42, 0.25, 3e-14, 1.6, 0.03, 27.0)
+    fitted = device.fit_sweep(synthetic(truth), "MX")
+    report(f"synthetic pfet: paper n {fitted['paper'].n:.6f}, with DIBL n {fitted['dibl'].n:.6f} "
+           f"eta {fitted['dibl'].eta:.6f}")
+
+    # The paper's model folds the DIBL at V_DS = VDD into I0
+    dibl = fitted["dibl"]
+    assert (dibl.i0, dibl.n, dibl.eta) == pytest.approx((truth.i0, truth.n, truth.eta), rel=1e-6)
+    paper = fitted["paper"]
+    assert paper.n == pytest.approx(truth.n, rel=1e-6)
+    assert paper.i0 == pytest.approx(truth.i0 * np.exp(truth.eta * VDD / (truth.n * VT)), rel=1e-6)
+    assert (paper.kind, paper.w, paper.l, paper.temp) == ("pfet", 0.42, 0.25, 27.0)
+
+
+def test_deck_keeps_exact_sizes():
+    text = device.deck({"MNL": ("nfet", 0.84, 0.3), "MPL": ("pfet", 0.42, 0.25)}, [0.3, 0.4])
+    assert "xmnl d_mnl g_mnl 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=0.84 " in text
+    assert "xmpl d_mpl g_mpl 0 0 sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 " in text
+    assert text.count("wrdata gate_") == 2 and text.count("wrdata drain_") == 4
+
+
+def test_current_is_vectorised():
+    model = device.Model("nfet", 0.84, 0.3, 4e-14, 1.43, 0.02, 27.0)
+    grid = model.current(np.linspace(0, VDD, 5)[:, None], np.linspace(0, VDD, 3)[None, :])
+    assert grid.shape == (5, 3)
+    assert np.all(grid[:, 0] == 0) and np.all(np.diff(grid[:, 1:], axis=0) > 0)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "is empty"),
+    (" 0.0 1e-12 0.0 oops\n", "cannot read"),
+    (" 0.0 1e-12 0.0\n", "not 4 columns"),
+    ("".join(f" {v:.4f} 1e-12 {v:.4f} 2e-12\n" for v in np.linspace(0, 0.2, 41)), "does not run from 0 V to 0.4 V"),
+    ("".join(f" {v:.4f} 1e-12 {v + 0.001:.4f} 2e-12\n" for v in np.linspace(0, 0.4, 81)), "unequal swept voltage"),
+    ("".join(f" {v:.4f} nan {v:.4f} 2e-12\n" for v in np.linspace(0, 0.4, 81)), "not a finite number"),
+])
+def test_garbled_sweep_fails(tmp_path, report, text, says):
+    path = tmp_path / "gate_0.txt"
+    path.write_text(text)
+    with pytest.raises(device.DeviceError, match=says) as error:
+        device.read_sweep(path, 2, VDD)
+    report(f"garbled sweep: {error.value}")
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(device.DeviceError, match="not found"):
+        device.read_sweep(tmp_path / "gate_0.txt", 2, VDD)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15])
+def test_non_positive_current_fails(report, value):
+    sweep = synthetic(device.Model("nfet", 0.84, 0.3, 4e-14, 1.43, 0.02, 27.0))
+    voltage, current = sweep.gate
+    current = current.copy()
+    current[40] = value
+    sweep.gate = (voltage, current)
+    with pytest.raises(device.DeviceError, match="non-positive current") as error:
+        device.fit_sweep(sweep, "MNL")
+    report(f"current {value:g} A: {error.value}")
+
+
+@pytest.mark.parametrize("n", [0.8, 4.0])
+def test_slope_outside_sane_range_fails(report, n):
+    sweep = synthetic(device.Model("nfet", 0.84, 0.3, 4e-11, n, 0.0, 27.0))
+    with pytest.raises(device.DeviceError, match="outside 1 to 3") as error:
+        device.fit_sweep(sweep, "MNL")
+    report(f"n {n}: {error.value}")
+
+
+def test_sweep_under_the_gmin_floor_fails():
+    sweep = synthetic(device.Model("pfet", 0.42, 0.25, 1e-22, 1.5, 0.0, -40.0))
+    with pytest.raises(device.DeviceError, match="gmin floor"):
+        device.fit_sweep(sweep, "MPL")
+
+
+@pytest.mark.parametrize("size", [(0.0, 0.3), (-0.84, 0.3), (0.84, 0.0), (0.84, -0.3), (float("nan"), 0.3)])
+def test_bad_size_fails_before_a_run(report, size):
+    with pytest.raises(device.DeviceError, match="must be a positive number") as error:
+        device.fit({"MNL": ("nfet", *size)}, kit="sky130")
+    report(f"size {size}: {error.value}")
+    with pytest.raises(device.DeviceError, match="must be a positive number"):
+        device.Model("nfet", *size, 4e-14, 1.43, 0.0, 27.0)
+
+
+@pytest.mark.parametrize("devices, kit, says", [
+    ({}, "sky130", "no devices"),
+    ({"MNL": ("nmos", 0.84, 0.3)}, "sky130", "neither nfet nor pfet"),
+    ({"M NL": ("nfet", 0.84, 0.3)}, "sky130", "not a SPICE name"),
+    ({"MNL": ("nfet", 0.84)}, "sky130", "expected"),
+    ({"MNL": ("nfet", 0.84, 0.3)}, "nokit", "unknown kit"),
+])
+def test_bad_request_fails_before_a_run(devices, kit, says):
+    with pytest.raises(device.DeviceError, match=says):
+        device.fit(devices, kit=kit)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -0.4, 2.5, float("nan")])
+def test_bad_supply_fails(vdd):
+    with pytest.raises(device.DeviceError, match="supply"):
+        device.fit({"MNL": ("nfet", 0.84, 0.3)}, vdd=vdd)

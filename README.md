@@ -40,8 +40,10 @@ Then two commands do the work.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the cell from source and signs it off, the main job until `crave size` lands |
+| `crave size` | crave's main job on the signed-off cell: the hold SNM from the equations and from the hold bench, side by side from 0.3 V to 0.6 V at tt, ss, ff, sf and fs, with a CSV table and plots in build/size |
 | `make check` | builds every netlist and layout from source, runs the tests with pytest, runs `signoff run signoff/crave8t.toml` whole and prints signoff/pending |
+
+`make signoff` builds the cell and signs it off without the tests.
 
 The CI script .ci/run installs what it needs and then calls `make check`, so it passes on a fresh machine with an empty HOME.
 
@@ -56,6 +58,23 @@ The CI script .ci/run installs what it needs and then calls `make check`, so it 
 | tests/ | pytest tests, own cases in tests/cases, outside files in tests/fixtures, planted faults in tests/faults |
 | studies/ | short studies that run outside CI, such as the sleep bitline probe of the design review |
 | doc/ | the design review table, reports and recorded attempts |
+
+## Retention sizing
+
+`crave size` fits the sub-threshold drain-current model of each device (I0 and n, and DIBL as crave's extension) from ngspice sweeps of its exact W and L, solves each inverter's current balance for the butterfly, and takes the SNM with the Seevinck rotation. It runs the hold bench at the same points on the schematic and prints both side by side, with their differences and the SNM at your retention supply. It reports its progress and the time spent on the equations and on the simulations.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--vdd` | 0.35 | retention supply in V |
+| `--corners` | tt,ss,ff,sf,fs | process names at 27 C, or the locked corner names such as sf_cold |
+| `--temp` | 27 | temperature in C for process names |
+| `--supplies` | 0.3:0.6:0.05 | supply range START:STOP:STEP in V |
+| `--pull-up`, `--pull-down`, `--access`, `--read` | the schematic's | W/L in um of MPL and MPR, MNL and MNR, MAL and MAR, MRG and MRA |
+| `--out` | build/size | folder for the CSV table, the plots and the list of misses |
+
+For example, `crave size --corners sf_cold,fs_hot --access 1.8/0.3` sizes the access devices up at the two skewed corners. crave rewrites W and L of the named devices in a copy of the xschem netlist, so the schematic stays the one source of the topology. A point where a model misses the simulation by more than 15 mV is written to agreement.txt in the form of a signoff/pending row. `make study` runs the full table and writes doc/reports/retention_sizing.rst.
+
+The paper's closed-form VTC covers the pull-up and the pull-down. crave adds the access device's leakage, for which the balance has no closed form, so it brackets the input with the paper's forms and finishes with Newton steps.
 
 ## Benches
 
