@@ -1,9 +1,11 @@
 Retention sizing
 ================
 
-This report was written by ``make study``, which runs crave size. It gives the hold SNM of crave8t from the paper's sub-threshold model, from crave's model with DIBL, and from the hold bench on the schematic, nominal with no mismatch, each the worse of the two write-bitline levels.
+This report was written by ``make study``, which runs crave size. It gives the hold SNM of crave8t from the paper's sub-threshold model, from crave's model with DIBL, and from the hold bench on the schematic, nominal with no mismatch, each the worse of the two write-bitline levels. The devices are fitted at each supply from one ngspice run per corner. Each inverter's balance includes its access device, whose leakage the paper's two-device closed form leaves out, so crave brackets the input with the paper's forms and finishes with Newton steps.
 
-It was made on commit bf3f5b4-dirty with ``crave size --corners tt,ss,ff,sf,fs --supplies 0.3:0.6:0.05 --vdd 0.35 --out build/study --report doc/reports/retention_sizing.rst``. Equations took 20 s and simulations 34 s.
+The plots of SNM against supply and of the butterflies with their largest squares are written to build/study and are not committed.
+
+It was made on commit f62eeac with ``crave size --corners tt,ss,ff,sf,fs --supplies 0.3:0.6:0.05 --vdd 0.35 --out build/study --report doc/reports/retention_sizing.rst``. Equations took 18 s and simulations 29 s.
 
 Results
 -------
@@ -269,7 +271,7 @@ At the retention supply of 0.35 V the worst corner is sf, where the hold bench g
 Agreement
 ---------
 
-The equations aim at 15 mV of the simulation. 0 of 70 model points miss by more, each listed in signoff/pending as crave:agreement:MODEL/CORNER/VDD.
+The equations aim at 15 mV of the simulation. None of the 70 model points misses by more, so signoff/pending lists no agreement row.
 
 - tt, paper model: largest miss +3.3 mV at 0.45 V.
 - tt, model with DIBL: largest miss -1.7 mV at 0.40 V.
