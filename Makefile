@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists benches layout test signoff check pending study clean
+.PHONY: all netlists benches layout test signoff check pending study yield-long yield-deep clean
 
 all: netlists benches layout
 
@@ -52,6 +52,13 @@ signoff: all
 study: all
 	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs --supplies 0.3:0.6:0.05 --vdd 0.35 \
 	  --out build/study --report doc/reports/retention_sizing.rst
+
+# Compare the 40-run tail fit with long Monte Carlo runs
+yield-long: all
+	$(PYTHON) -m crave.cli yield --runs 40 --long 1000 --workers 6 --out build/yield-long
+
+yield-deep: all
+	$(PYTHON) -m crave.cli yield --runs 40 --long 10000 --workers 6 --out build/yield-deep
 
 pending:
 	@echo "Open items in signoff/pending:"

@@ -3,9 +3,13 @@
 import argparse
 import subprocess
 import sys
+
+import numpy as np
 from pathlib import Path
 
-from crave import device, sizing, snm, spice, vtc
+from crave import batch, device, sizing, snm, spice, tail, vtc
+
+QUANTILES = (0.01, 0.001)
 
 SIZE_HELP = """Hold SNM of crave8t from the equations and from the hold bench, side by side.
 By default the signed-off cell, its sizes read from its xschem netlist."""
@@ -56,6 +60,66 @@ def size(arguments):
     return 0
 
 
+def yield_(arguments):
+    """Run crave yield"""
+    if arguments.kit not in spice.KITS:
+        raise sizing.SizingError(f"unknown kit {arguments.kit!r}, known kits: {', '.join(spice.KITS)}")
+    if arguments.runs < tail.MINIMUM:
+        raise tail.TailError(f"{arguments.runs} runs, at least {tail.MINIMUM} needed for a fit")
+    if arguments.long < 0 or arguments.cells < 1 or not np.isfinite(arguments.limit):
+        raise sizing.SizingError("--long must not be negative, --cells at least 1 and --limit a number")
+    corner = sizing.corner_list(arguments.corner, arguments.temp)
+    if len(corner) != 1:
+        raise sizing.SizingError("crave yield takes one corner")
+    corner = corner[0]
+    if not 0 < arguments.vdd <= 1.8:
+        raise sizing.SizingError(f"supply {arguments.vdd} V must lie above 0 V and at most 1.8 V")
+    sizing.ensure_built()
+    out = Path(arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Fit the short run
+    high, low = batch.hold_samples(arguments.runs, corner.process, corner.temp, arguments.vdd, arguments.seed,
+                                   workers=arguments.workers, folder=out / "short", kit=arguments.kit)
+    model = tail.tail_model(high)
+    normal = tail.fit(tail.smaller(high, low), "SNM samples")
+    print(f"tail model: SNM high mean {model.high.mean:.2f} mV, sigma {model.high.sigma:.2f} mV, "
+          f"from {model.high.count} samples at {corner.name}, {arguments.vdd} V, seed {arguments.seed}")
+    print(f"plain normal fit of the SNM: mean {normal.mean:.2f} mV, sigma {normal.sigma:.2f} mV")
+    for p in QUANTILES:
+        print(f"{p:.1%} quantile: tail model {model.quantile(p):.2f} mV, plain normal {tail.normal_quantile(normal, p):.2f} mV")
+    probability = tail.failure(model, arguments.limit)
+    print(f"cell failure probability below {arguments.limit:g} mV: {probability:.3e}")
+    print(f"yield of {arguments.cells} cells: {tail.array_yield(model, arguments.limit, arguments.cells):.6f}")
+    written = [tail.plot(high, low, model, normal, arguments.limit, out / "yield_histogram.png")]
+    lines = ["kind,index,snm_high_mv,snm_low_mv"] + [f"short,{index},{h:.3f},{l:.3f}"
+                                                   for index, (h, l) in enumerate(zip(high, low))]
+
+    # Compare with a long run
+    if arguments.long:
+        long_high, long_low = batch.hold_samples(arguments.long, corner.process, corner.temp, arguments.vdd,
+                                                 arguments.seed + 100000, workers=arguments.workers,
+                                                 folder=out / "long", kit=arguments.kit)
+        long_snm = tail.smaller(long_high, long_low)
+        long_normal = tail.fit(long_snm, "long-run SNM samples")
+        for p in QUANTILES:
+            if p * arguments.long < 4:
+                print(f"{p:.1%} quantile: {arguments.long} samples are too few for an interval")
+                continue
+            lower, upper, (first, last) = tail.interval(long_snm, p)
+            predicted = model.quantile(p)
+            inside = lower <= predicted <= upper
+            print(f"{p:.1%} quantile of {arguments.long} samples: {lower:.2f} to {upper:.2f} mV "
+                  f"(order statistics {first} to {last}, 95%), tail model predicts {predicted:.2f} mV "
+                  f"({'inside' if inside else 'outside'}), long-run normal fit {tail.normal_quantile(long_normal, p):.2f} mV")
+        lines += [f"long,{index},{h:.3f},{l:.3f}" for index, (h, l) in enumerate(zip(long_high, long_low))]
+    (out / "yield_samples.csv").write_text("\n".join(lines) + "\n")
+    written.append(out / "yield_samples.csv")
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def parser():
     """Build the argument parser"""
     top = argparse.ArgumentParser(prog="crave", description="Cell Retention And Voltage Estimator")
@@ -75,6 +139,22 @@ def parser():
     command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     command.add_argument("--report", default=None, help="also write the table as a reStructuredText report")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("yield", help="tail-model yield from a short mismatch run",
+                                  description="Fit the source paper's tail model to a short fixed-seed Monte Carlo"
+                                              " of the hold butterfly and predict quantiles and yield.")
+    command.add_argument("--vdd", type=float, default=0.4, help="supply in V (default 0.4)")
+    command.add_argument("--corner", default="tt", help="a process name at 27 C or a locked corner name")
+    command.add_argument("--temp", type=float, default=None, help="temperature in C for a process name")
+    command.add_argument("--runs", type=int, default=40, help="samples of the short run (default 40)")
+    command.add_argument("--seed", type=int, default=1, help="first seed (default 1)")
+    command.add_argument("--limit", type=float, default=25.0, help="SNM limit in mV (default 25)")
+    command.add_argument("--cells", type=int, default=256, help="cells in the array (default 256)")
+    command.add_argument("--long", type=int, default=0, help="also run this many samples and compare")
+    command.add_argument("--out", default=str(sizing.ROOT / "build/yield"), help="output folder")
+    command.add_argument("--workers", type=int, default=2, help="parallel ngspice runs (default 2)")
+    command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    command.set_defaults(run=yield_)
     return top
 
 
@@ -83,7 +163,8 @@ def main(argv=None):
     arguments.argv = None if argv is None else argv[1:]
     try:
         return arguments.run(arguments)
-    except (sizing.SizingError, spice.SpiceError, device.DeviceError, vtc.VtcError, snm.SnmError) as error:
+    except (sizing.SizingError, spice.SpiceError, device.DeviceError, vtc.VtcError, snm.SnmError,
+            tail.TailError, batch.BatchError) as error:
         print(f"crave {arguments.command}: {error}", file=sys.stderr)
         return 2
 
