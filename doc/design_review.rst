@@ -33,7 +33,7 @@ Findings of the first review
      - major
      - Pull-up 0.42/0.25, with the write strength taken from the access devices.
      - The hold bench at sf_cold and fs_hot with 16 samples, schematic and extracted, and crave's 200-sample sizing run at mean minus 4.2 sigma.
-     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. crave's 200-sample Monte Carlo is not built yet and is open under crave:unbuilt:study/tail_model.
+     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. doc/reports/hold_snm.rst gives crave's 200-sample runs at sf_cold and fs_hot against mean minus 4.2 sigma.
    * - R4
      - Two cells set with .ic to opposite states both settled at the metastable point in an operating point and drew 25 times the real leakage.
      - major
@@ -63,7 +63,7 @@ Findings of the first review
      - major
      - Every mismatch row is sized for mean minus 4.2 sigma with crave's 200-sample run, and make yield-long compares only the 1% quantile with its interval.
      - Each mismatch row rerun on the extracted netlist with the instance order permuted, and the yield-long report.
-     - Not built. Open as crave:unbuilt:study/tail_model.
+     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval, and doc/reports/hold_snm.rst the 200-sample runs at sf_cold and fs_hot. The rerun with the instance order permuted is not built yet.
 
 Cases of the second review
 --------------------------

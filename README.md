@@ -76,6 +76,22 @@ For example, `crave size --corners sf_cold,fs_hot --access 1.8/0.3` sizes the ac
 
 The paper's closed-form VTC covers the pull-up and the pull-down. crave adds the access device's leakage, for which the balance has no closed form, so it brackets the input with the paper's forms and finishes with Newton steps.
 
+## Yield
+
+`crave yield` runs a short fixed-seed Monte Carlo of the hold butterfly, fits the source paper's tail model to the SNM-high samples, and predicts low quantiles and yield. The model takes the SNM as the smaller of two like lobes, so F_SNM(x) = 1 - (1 - F_high(x))^2 with F_high normal (Calhoun and Chandrakasan, "Analyzing Static Noise Margin for Sub-threshold SRAM in 65nm CMOS", section "Modeling PDF for Mismatch"). crave puts 20 cells in each deck, each on its own forcing resistors, because every ngspice run spends seconds loading the kit's models.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--vdd` | 0.4 | supply in V |
+| `--corner` | tt | a process name at 27 C or a locked corner name |
+| `--runs` | 40 | samples of the short run |
+| `--seed` | 1 | seed of the first deck, the next decks count up from it |
+| `--limit` | 25 | SNM limit in mV for the failure probability |
+| `--cells` | 256 | cells in the array for the yield |
+| `--long` | 0 | also run this many samples and compare the predicted quantiles with their order-statistic intervals |
+
+It prints the fit, the 1% and 0.1% quantiles of the tail model and of a plain normal fit to the SNM samples, the cell failure probability and the array yield, and writes a histogram with both fitted densities. `make yield-long` compares the 40-run prediction with 1000 samples and `make yield-deep` with 10,000. Their results are in doc/reports/yield.rst.
+
 ## Benches
 
 | Bench | Deck | Figures |
