@@ -31,6 +31,8 @@ set nwell_ndiff 0.34
 set nwell_min 0.84
 set tap_space 0.27
 set tap_len 0.42
+# Hold diffusion half a diffusion space inside the top and bottom edges, so that the implants stay inside the cell
+set edge_gap 0.135
 
 # Set the interconnect rule values (um)
 set li_encl 0.08
@@ -80,11 +82,12 @@ units internal
 snap internal
 
 # Derive the columns along x
-# Order them as the left column (MAL, MNL), the pull-ups, the right column (MAR, MNR) and the read column (MRA, MRG)
+# Order them as the left column (MAL, MNL), the pull-ups, the right column (MAR, MNR) and the read stack (MRG, MRA)
+# Turn the read stack on its side, so that its gates run vertically and its width lies along y
 set margin [expr {$endcap + $poly_space / 2.0}]
 set gap_left [expr {$nwell_ndiff + $nwell_encl + $cont + $tap_space}]
 set gap_right [expr {$pc_diff + $cont + $pc_encl + $poly_space + $endcap}]
-set gap_read [expr {2 * $pc_diff + $cont}]
+set gap_read [expr {2 * $poly_diff + $poly_w}]
 set xl0 $margin
 set xl1 [expr {$xl0 + $access_w}]
 set xln1 [expr {$xl0 + $pulldown_w}]
@@ -94,52 +97,54 @@ set xr0 [expr {$xp1 + $gap_right}]
 set xr1 [expr {$xr0 + $access_w}]
 set xrn0 [expr {$xr1 - $pulldown_w}]
 set xd0 [expr {$xr1 + $gap_read}]
-set xd1 [expr {$xd0 + $read_w}]
-set width [expr {$xd1 + $margin}]
+set edge_region [expr {$diff_encl + $cont + $cont_gate}]
+set mrg_x0 [expr {$xd0 + $edge_region}]
+set mrg_x1 [expr {$mrg_x0 + $read_l}]
+set mra_x0 [expr {$mrg_x1 + $sd_ext}]
+set mra_x1 [expr {$mra_x0 + $read_l}]
+set xd1 [expr {$mra_x1 + $edge_region}]
+set width [expr {$xd1 + $edge_gap}]
 
 # Derive the rows along y
-set edge_region [expr {$diff_encl + $cont + $cont_gate}]
-set shared_region [expr {$cont_gate + $cont + $cont_space / 2.0}]
+set shared_region [expr {$cont_gate + $cont + $diff_encl + $edge_gap}]
 set qb_y0 [expr {$nwell_encl + $edge_region}]
-set mnl_y1 [expr {$qb_y0 + $pulldown_l}]
+# Drop MNL below MPL, because the left column needs no n-well margin
+set mnl_y0 $shared_region
+set mnl_y1 [expr {$mnl_y0 + $pulldown_l}]
 set mpl_y1 [expr {$qb_y0 + $pullup_l}]
 # Hold the QB contact one li space below the Q strap of the left column
 set qb_pc_y0 [expr {$mnl_y1 + $cont_gate - $li_space - $cont}]
 set wide_l [expr {max($mnl_y1 + $poly_diff, $qb_pc_y0 + $cont + $pc_diff)}]
 set mal_y0 [expr {$wide_l + $sd_ext}]
 set mal_y1 [expr {$mal_y0 + $access_l}]
-set rwl_pad_y0 [expr {$poly_space / 2.0}]
-set rwl_pad_y1 [expr {$rwl_pad_y0 + $cont + 2 * $pc_encl}]
-set mar_y0 [expr {$rwl_pad_y1 + $poly_space}]
+set mar_y0 $shared_region
 set mar_y1 [expr {$mar_y0 + $access_l}]
 set wide_r [expr {$mar_y1 + $sd_ext}]
 set mnr_y0 [expr {$wide_r + $poly_diff}]
 set mnr_y1 [expr {$mnr_y0 + $pulldown_l}]
-set mra_y0 $shared_region
-set mra_y1 [expr {$mra_y0 + $read_l}]
-set mrg_y0 [expr {$mra_y1 + $sd_ext}]
-set mrg_y1 [expr {$mrg_y0 + $read_l}]
-set height [expr {max($mrg_y1 + $sd_ext, $mnr_y1 + $shared_region)}]
-set mpr_y1 [expr {$height - $nwell_encl - $edge_region}]
-set mpr_y0 [expr {$mpr_y1 - $pullup_l}]
+set mpr_y0 [expr {$mpl_y1 + $cont + 2 * $cont_gate}]
+set mpr_y1 [expr {$mpr_y0 + $pullup_l}]
+# Fit the read stack, its RWL contact and its end caps into the height
+set read_stack [expr {$poly_space + $endcap + $read_w + $pc_diff + $cont + $pc_encl}]
+set height [expr {max($mnr_y1 + $shared_region, $mal_y1 + $shared_region, $read_stack, $mpr_y1 + $edge_region + $nwell_encl)}]
+set rd_y1 [expr {$height - $poly_space / 2.0 - $pc_encl - $cont - $pc_diff}]
+set rd_y0 [expr {$rd_y1 - $read_w}]
 puts "crave8t: cell [format %.3f $width] x [format %.3f $height] um"
 
 # Paint the left write-access and pull-down diffusion
-rect ndiff $xl0 0 $xln1 $wide_l
-rect ndiff $xl0 $wide_l $xl1 $height
+set top_diff [expr {$height - $edge_gap}]
+rect ndiff $xl0 $edge_gap $xln1 $wide_l
+rect ndiff $xl0 $wide_l $xl1 $top_diff
 
 # Paint the pull-up diffusion
-rect pdiff $xp0 $nwell_encl $xp1 [expr {$height - $nwell_encl}]
+rect pdiff $xp0 $nwell_encl $xp1 [expr {$mpr_y1 + $edge_region}]
 
 # Paint the right write-access and pull-down diffusion
-rect ndiff $xr0 0 $xr1 $wide_r
-rect ndiff $xrn0 $wide_r $xr1 $height
+rect ndiff $xr0 $edge_gap $xr1 $wide_r
+rect ndiff $xrn0 $wide_r $xr1 $top_diff
 
-# Paint the read-buffer diffusion
-rect ndiff $xd0 0 $xd1 $height
-
-# Bridge the MRG source to the MNR source
-rect ndiff $xr1 [expr {max($mrg_y1, $mnr_y1) + $poly_diff}] $xd0 $height
+# Paint the read-stack diffusion
+rect ndiff $xd0 $rd_y0 $xd1 $rd_y1
 
 # Paint the n-well
 set nwell_x0 [expr {$xl1 + $nwell_ndiff}]
@@ -160,11 +165,11 @@ if {$ptap_x0 + $tap_len + $tap_space > $xrn0} {
     puts "crave8t: error: the notch beside MNR is too narrow for the p-tap"
     exit 1
 }
-rect psd $ptap_x0 [expr {$mnr_y1 + $poly_tap}] [expr {$ptap_x0 + $tap_len}] $height
+rect psd $ptap_x0 [expr {$mnr_y1 + $poly_tap}] [expr {$ptap_x0 + $tap_len}] $top_diff
 
 # Paint the QB gate line (MNL, MPL)
 set qb_pc_x0 [expr {$xln1 + $pc_diff}]
-rect poly [expr {$xl0 - $endcap}] $qb_y0 [expr {$qb_pc_x0 + $cont + $pc_encl}] $mnl_y1
+rect poly [expr {$xl0 - $endcap}] $mnl_y0 [expr {$qb_pc_x0 + $cont + $pc_encl}] $mnl_y1
 rect poly $xln1 $qb_y0 [expr {$xp1 + $endcap}] $mpl_y1
 
 # Paint the write-access gates (MAL, MAR)
@@ -175,11 +180,18 @@ rect poly [expr {$xr0 - $endcap}] $mar_y0 [expr {$xr1 + $endcap}] $mar_y1
 rect poly [expr {$xp0 - $endcap}] $mpr_y0 [expr {$xp1 + $endcap}] $mpr_y1
 rect poly [expr {$xp1 + $poly_diff}] $mpr_y0 [expr {$xr0 - $endcap - $poly_space}] $mnr_y1
 rect poly [expr {$xp1 + $poly_diff}] $mnr_y0 [expr {$xr1 + $endcap}] $mnr_y1
-rect poly $xr1 [expr {max($mnr_y0, $mrg_y0)}] $xd0 [expr {min($mnr_y1, $mrg_y1)}]
-rect poly [expr {$xd0 - $endcap}] $mrg_y0 [expr {$xd1 + $endcap}] $mrg_y1
+# Run it up the read gap and over the read diffusion into MRG
+set q_band_y0 [expr {$rd_y1 + $poly_diff}]
+set q_band_y1 [expr {$q_band_y0 + $poly_w}]
+rect poly [expr {$xr1 + $poly_diff}] $mnr_y0 [expr {$xr1 + $poly_diff + $poly_w}] $q_band_y1
+rect poly [expr {$xr1 + $poly_diff}] $q_band_y0 $mrg_x1 $q_band_y1
+rect poly $mrg_x0 [expr {$rd_y0 - $endcap}] $mrg_x1 $q_band_y1
 
-# Paint the read-access gate (MRA)
-rect poly [expr {$xd0 - $endcap}] $mra_y0 [expr {$xd1 + $endcap}] $mra_y1
+# Paint the read-access gate (MRA) with its RWL pad on top
+set rwl_pc_x0 [expr {$mra_x0 + $pc_encl_dir}]
+set rwl_pc_y0 [expr {$rd_y1 + $pc_diff}]
+rect poly $mra_x0 [expr {$rd_y0 - $endcap}] $mra_x1 [expr {$rwl_pc_y0 + $cont + $pc_encl}]
+cut pc $rwl_pc_x0 $rwl_pc_y0
 
 # Paint the MAL word-line contact
 # Raise it 0.12 above the n-tap so that the corners stay 0.19 apart
@@ -204,18 +216,12 @@ cut pc $qb_pc_x0 $qb_pc_y0
 set q_pc_y0 [expr {$mnr_y0 + $pc_encl}]
 cut pc $q_pc_x0 $q_pc_y0
 
-# Paint the RWL contact between the right and read columns
-# Square the pad off into the MRA end cap, because Magic checks poly width around a concave corner
-set rwl_pc_x0 [expr {$xr1 + $pc_diff}]
-rect poly [expr {$rwl_pc_x0 - $pc_encl_dir}] $rwl_pad_y0 [expr {$xd0 - $poly_diff}] $rwl_pad_y1
-rect poly [expr {$xd0 - $poly_diff - $poly_w}] $mra_y0 $xd0 [expr {$mra_y0 + $poly_w}]
-cut pc $rwl_pc_x0 [expr {$rwl_pad_y0 + $pc_encl}]
 
 # Place the diffusion contacts of the left column
 set inset [expr {$diff_encl + $li_encl}]
 set in_l0 [expr {$xl0 + $inset}]
 set in_l1 [expr {$xln1 - $diff_encl_dir - $cont}]
-set vss_l_y0 [expr {$qb_y0 - $cont_gate - $cont}]
+set vss_l_y0 [expr {$mnl_y0 - $cont_gate - $cont}]
 set q_l_y0 [expr {$mnl_y1 + $cont_gate}]
 set wbl_y0 [expr {$mal_y1 + $cont_gate}]
 set wbl_c1 [expr {$xl1 - $inset - $diff_encl_dir - $cont}]
@@ -231,21 +237,21 @@ cut ndc $wbl_c1 $wbl_y0
 set p_cx [expr {($xp0 + $xp1 - $cont) / 2.0}]
 set p_q_y0 [expr {$nwell_encl + $diff_encl}]
 set p_vdd_y0 [expr {($mpl_y1 + $mpr_y0 - $cont) / 2.0}]
-set p_qb_y0 [expr {$height - $nwell_encl - $diff_encl - $cont}]
+set p_qb_y0 [expr {$mpr_y1 + $edge_region - $diff_encl - $cont}]
 cut pdc $p_cx $p_q_y0
 cut pdc $p_cx $p_vdd_y0
 cut pdc $p_cx $p_qb_y0
 set ntap_cy0 [expr {($ntap_y0 + $ntap_y1 - $cont) / 2.0}]
 cut nsc $ntap_x0 $ntap_cy0
 set ptap_cx0 [expr {$ptap_x0 + ($tap_len - $cont) / 2.0}]
-cut psc $ptap_cx0 [expr {$height - $cont_space / 2.0 - $cont}]
+set psc_y0 [expr {$mnr_y1 + $poly_tap + $diff_encl}]
+cut psc $ptap_cx0 $psc_y0
 
-# Place the diffusion contacts of the right and read columns
-# Keep the contacts on shared edges half a contact space inside the cell
+# Place the diffusion contacts of the right column and the read stack
 set in_r0 [expr {$xrn0 + $diff_encl_dir}]
 set in_r1 [expr {$xr1 - $inset - $cont}]
 set wblb_y0 [expr {$mar_y0 - $cont_gate - $cont}]
-set qb_r_y0 [expr {($mar_y1 + $mnr_y0 - $cont) / 2.0}]
+set qb_r_y0 [expr {$mnr_y0 - $cont_gate - $cont}]
 set vss_r_y0 [expr {$mnr_y1 + $cont_gate}]
 set wblb_c0 [expr {$xr0 + $inset + $diff_encl_dir}]
 cut ndc $wblb_c0 $wblb_y0
@@ -255,11 +261,10 @@ cut ndc $in_r0 $vss_r_y0
 set two_r [expr {$in_r1 - $in_r0 >= $cont + $mcon_space}]
 if {!$two_r} { set in_r1 $in_r0 }
 cut ndc $in_r1 $vss_r_y0
-set rbl_y0 [expr {$cont_space / 2.0}]
-set d_c0 [expr {$rwl_pc_x0 + $cont + 2 * $li_encl + $li_space}]
-set d_c1 [expr {$xd1 - $inset - $cont}]
-cut ndc $d_c0 $rbl_y0
-cut ndc $d_c1 $rbl_y0
+set d_vss_x0 [expr {$xd0 + $diff_encl}]
+set d_vss_y0 [expr {$rd_y1 - $diff_encl_dir - $cont}]
+set d_c1 [expr {$xd1 - $diff_encl - $cont}]
+cut ndc $d_vss_x0 $d_vss_y0
 
 # Set the heights of the metal1 landing contacts
 # Land bottom pads above the VDD rail and top pads below the VSS rail
@@ -270,11 +275,17 @@ set top_mcon_y0 [expr {$height - $mcon_space / 2.0 - $cont}]
 set vss_l_mcon_y0 [expr {$rail_w + $m1_space + $m1_encl_dir}]
 set wblb_mcon_y0 [expr {max($wblb_y0, $low_mcon_y0)}]
 
+# Place the RBL contacts on the low landing row
+set rbl_y0 $low_mcon_y0
+set rbl_y1 [expr {$rbl_y0 + $cont + $cont_space}]
+cut ndc $d_c1 $rbl_y0
+cut ndc $d_c1 $rbl_y1
+
 # Paint the local interconnect of VSS
 rect locali $in_l0 [expr {$vss_l_y0 - $li_encl}] [expr {$in_l1 + $cont}] [expr {$vss_l_y0 + $cont + $li_encl}]
 rect locali $in_l0 $vss_l_y0 [expr {$in_l0 + $cont}] [expr {max($vss_l_y0, $vss_l_mcon_y0) + $cont}]
 rect locali [expr {$in_r0 - $li_encl}] [expr {min($vss_r_y0, $top_mcon_y0)}] [expr {$in_r1 + $cont + $li_encl}] [expr {max($vss_r_y0, $top_mcon_y0) + $cont}]
-rect locali [expr {$ptap_cx0 - $li_encl}] $top_mcon_y0 [expr {$ptap_cx0 + $cont + $li_encl}] [expr {$height - $cont_space / 2.0}]
+rect locali [expr {$ptap_cx0 - $li_encl}] [expr {min($psc_y0, $top_mcon_y0)}] [expr {$ptap_cx0 + $cont + $li_encl}] [expr {max($psc_y0, $top_mcon_y0) + $cont}]
 
 # Paint the local interconnect of Q
 # Run it from the left column down the left gap, under the pull-ups and up the right gap
@@ -292,22 +303,23 @@ rect locali $ntap_x0 $p_vdd_y0 [expr {$p_cx + $cont}] [expr {$p_vdd_y0 + $cont}]
 rect locali $p_cx [expr {$p_vdd_y0 - $li_encl}] [expr {$p_cx + $cont}] [expr {$p_vdd_y0 + $cont + $li_encl}]
 
 # Paint the local interconnect pads of QB
-rect locali $p_cx $high_mcon_y0 [expr {$p_cx + $cont}] [expr {$p_qb_y0 + $cont + $li_encl}]
+rect locali $p_cx [expr {min($high_mcon_y0, $p_qb_y0 - $li_encl)}] [expr {$p_cx + $cont}] [expr {max($high_mcon_y0 + $cont, $p_qb_y0 + $cont + $li_encl)}]
 rect locali $in_r0 [expr {$qb_r_y0 - $li_encl}] [expr {$in_r0 + $cont}] [expr {$qb_r_y0 + $cont + $li_encl}]
 rect locali [expr {$qb_pc_x0 - $li_encl}] $qb_pc_y0 [expr {$qb_pc_x0 + $cont + $li_encl}] [expr {$qb_pc_y0 + $cont}]
 
 # Paint the local interconnect of the word lines
 rect locali $wl_pc_x0 [expr {$wl_pc_y0 - $li_encl}] [expr {$wl_pc_x0 + $cont}] [expr {$wl_pc_y0 + $cont + $li_encl}]
 rect locali $wr_pc_x0 [expr {$wr_pc_y0 - $li_encl}] [expr {$wr_pc_x0 + $cont}] [expr {$wr_pc_y0 + $cont + $li_encl}]
-rect locali [expr {$rwl_pc_x0 - $li_encl}] [expr {$rwl_pad_y0 + $pc_encl}] [expr {$rwl_pc_x0 + $cont + $li_encl}] [expr {$rwl_pad_y1 - $pc_encl}]
-rect locali $rwl_pc_x0 [expr {$rwl_pad_y0 + $pc_encl}] [expr {$rwl_pc_x0 + $cont}] [expr {$low_mcon_y0 + $cont}]
+# Enclose the RWL contact sideways, because the mirrored cell above has its pad 0.31 away
+rect locali $rwl_pc_x0 $high_mcon_y0 [expr {$rwl_pc_x0 + $cont}] [expr {$rwl_pc_y0 + $cont}]
+rect locali [expr {$rwl_pc_x0 - $li_encl}] $rwl_pc_y0 [expr {$rwl_pc_x0 + $cont + $li_encl}] [expr {$rwl_pc_y0 + $cont}]
 
 # Paint the local interconnect of the bitlines
 rect locali [expr {$in_l1 - $li_encl}] $wbl_y0 [expr {$wbl_c1 + $cont + $li_encl}] [expr {$wbl_y0 + $cont}]
 rect locali $wbl_c1 $high_mcon_y0 [expr {$wbl_c1 + $cont}] [expr {$wbl_y0 + $cont}]
 rect locali [expr {$wblb_c0 - $li_encl}] $wblb_y0 [expr {$in_r0 + $cont + $li_encl}] [expr {$wblb_mcon_y0 + $cont}]
-rect locali [expr {$d_c0 - $li_encl}] $rbl_y0 [expr {$d_c1 + $cont + $li_encl}] [expr {$rbl_y0 + $cont}]
-rect locali $d_c1 $rbl_y0 [expr {$d_c1 + $cont}] [expr {$low_mcon_y0 + $cont}]
+rect locali $d_c1 [expr {$rbl_y0 - $li_encl}] [expr {$d_c1 + $cont}] [expr {$rbl_y1 + $cont + $li_encl}]
+rect locali $d_vss_x0 [expr {$d_vss_y0 - $li_encl}] [expr {$d_vss_x0 + $cont}] [expr {$top_mcon_y0 + $cont}]
 puts "crave8t: devices, contacts and local interconnect painted"
 
 # Place the local-interconnect-to-metal1 contacts
@@ -318,7 +330,7 @@ cut mcon $in_r0 $qb_r_y0
 cut mcon $qb_pc_x0 $qb_pc_y0
 cut mcon $wl_pc_x0 [expr {$wl_pc_y0 - $li_encl}]
 cut mcon $wr_pc_x0 $wr_pc_y0
-cut mcon $rwl_pc_x0 $low_mcon_y0
+cut mcon $rwl_pc_x0 $high_mcon_y0
 cut mcon $wbl_c1 $high_mcon_y0
 cut mcon $wblb_c0 $wblb_mcon_y0
 cut mcon $d_c1 $low_mcon_y0
@@ -329,7 +341,7 @@ rect metal1 0 [expr {$height - $rail_w}] $width $height
 
 # Tie the right pull-down source and the p-tap to the VSS rail
 set top_pad_y0 [expr {$top_mcon_y0 - $m1_encl}]
-foreach {xa xb} [list $in_r0 $in_r1 $ptap_cx0 $ptap_cx0] {
+foreach {xa xb} [list $in_r0 $in_r1 $ptap_cx0 $ptap_cx0 $d_vss_x0 $d_vss_x0] {
     cut mcon $xa $top_mcon_y0
     cut mcon $xb $top_mcon_y0
     rect metal1 [expr {$xa - $m1_encl_dir}] $top_pad_y0 [expr {$xb + $cont + $m1_encl_dir}] $height
@@ -362,7 +374,7 @@ set wl_v1_y0 [expr {$wl_pc_y0 - $li_encl - $v1_off}]
 set wr_v1_x0 [expr {$wr_pc_x0 - $v1_off}]
 set wr_v1_y0 [expr {$wr_pc_y0 - $v1_off}]
 set rwl_v1_x0 [expr {$rwl_pc_x0 - $v1_off}]
-set rwl_v1_y0 [expr {$low_mcon_y0 - $v1_off}]
+set rwl_v1_y0 [expr {$high_mcon_y0 - $v1_off}]
 via1_pad $wbl_m2_x0 [expr {$high_mcon_y0 - $v1_off}]
 via1_pad $wblb_m2_x0 [expr {$wblb_mcon_y0 - $v1_off}]
 via1_pad $rbl_m2_x0 [expr {$low_mcon_y0 - $v1_off}]
