@@ -1,7 +1,7 @@
 Area of crave8t
 ===============
 
-The area row asks for a bounding box of at most 12 um2. This record lists the layouts drawn against it and what each one showed. The row is not declared out of reach.
+The area row asks for a bounding box of at most 12 um2. This record lists the layouts drawn against it and what each one showed. The row stays open, unmet with its best figure.
 
 Attempt 1: regular floorplan
 ----------------------------
@@ -11,7 +11,12 @@ Four single-finger columns with wide gaps, all diffusion 0.135 um inside the top
 Attempt 2: compact floorplan
 ----------------------------
 
-The same column order with the gaps cut to what their poly contacts and taps need, the n-tap beside the pull-ups, the p-tap in the notch beside MNR, and the bitline, RBL and VSS diffusions reaching the edges. This is the committed layout. ``signoff run`` on commit bc788ba gave 14.80 um2, with drc, lvs and pex passing.
+The same column order with the gaps cut to what their poly contacts and taps need, the n-tap beside the pull-ups, the p-tap in the notch beside MNR, and the bitline, RBL and VSS diffusions reaching the edges. ``signoff run`` on commit bc788ba gave 14.80 um2 (7.15 um by 2.07 um), with drc, lvs and pex passing. The GDS box was 0.25 um taller than the drawn cell, because Magic extends the implants past a diffusion that reaches the edge.
+
+Attempt 3: read stack on its side
+---------------------------------
+
+Attempt 2 with all diffusion 0.135 um inside the top and bottom edges gave 14.55 um2, because the drawn cell grew nearly as much as the implant overhang shrank. Turning the read stack on its side, with vertical gates and the Q gate line running up the read gap into MRG, removed the column that set the height, and dropping MNL below MPL took the height to 1.75 um. This is the committed layout. ``signoff run`` on commit 3e2194e gave 13.27 um2 (7.58 um by 1.75 um), with drc, lvs and pex passing and the hold and leakage rows met. An n-tap butted to the pull-up VDD source, which would have narrowed the left gap by 0.1 um, broke the butted-tap rules and was dropped.
 
 Floorplans that were only sketched showed these limits.
 
@@ -20,7 +25,16 @@ Floorplans that were only sketched showed these limits.
 - Folding the access devices into parallel fingers of 0.5 um lets both share their word-line gates, but its poly contact needs 0.55 um between the two diffusion strips, which sets the height to about 2.02 um. Fingers narrower than the schematic's single finger also behave differently below threshold, so the schematic would change with them.
 - A diffusion that reaches the cell edge makes Magic extend the implants 0.125 um past the edge, so sharing a drain with the mirrored neighbour does not shrink the bounding box.
 
+Bounds from the rules
+---------------------
+
+These bounds are arithmetic from the rule values, not drawn layouts.
+
+- Four upright columns: the margins, the two n-well gaps and the read gap leave a width of at least 6.2 um at a height of about 2.0 um, at least 12.4 um2.
+- All four nfets of one side in one column: the stack is 2.93 um tall and at least 4.23 um wide, at least 12.4 um2.
+- The attempt 3 floorplan: devices and minimum gaps need 6.91 um of width at 1.75 um, 12.09 um2, before the n-tap, the two write word-line contacts and the Q and QB poly contacts get any room. Today those take 0.44 um of the left gap and 0.23 um of the right gap.
+
 What is left
 ------------
 
-The sizing study settles the device sizes before the layout is frozen, and the access and read devices are the widest. Smaller devices there, or a floorplan that is not four side-by-side columns, are the next things to try.
+At the starting single-finger sizes 12 um2 looks out of reach unless the n-tap and the four poly contacts find homes that cost no width. The sizing study settles the device sizes before the layout is frozen, and the access and read devices are the widest, so smaller devices there are the next thing to try.

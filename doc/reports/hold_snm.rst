@@ -22,58 +22,58 @@ The row hold_snm asks for at least 25 mV at mean minus 3 sigma. It is met at eve
      - 156.2
      - 5.2
      - 140.5
-     - 158.0
-     - 5.1
-     - 142.6
+     - 158.4
+     - 5.3
+     - 142.4
    * - ss_cold
      - 140.0
      - 7.4
      - 117.9
-     - 144.8
-     - 9.4
-     - 116.6
+     - 146.1
+     - 10.0
+     - 116.0
    * - ff_hot
      - 143.9
      - 6.2
      - 125.4
-     - 143.9
+     - 143.8
      - 4.8
      - 129.4
    * - sf_cold
      - 73.5
      - 8.3
      - 48.6
-     - 78.5
-     - 10.2
-     - 48.0
+     - 79.9
+     - 11.0
+     - 46.9
    * - sf_hot
      - 124.7
      - 6.7
      - 104.5
-     - 128.6
-     - 8.6
-     - 102.9
+     - 129.4
+     - 9.0
+     - 102.4
    * - fs_cold
      - 138.1
      - 8.7
      - 111.8
-     - 137.4
-     - 5.7
-     - 120.4
+     - 137.9
+     - 6.7
+     - 117.8
    * - fs_hot
      - 92.5
      - 8.2
      - 67.9
      - 91.4
-     - 6.1
-     - 73.0
+     - 6.2
+     - 72.9
 
-The worst corner is sf_cold, with its fast nfet and slow pfet, as the plan expected. Design review R3 asked for sf_cold and fs_hot on both netlists: at sf_cold the extracted cell gives 48.0 mV and at fs_hot 73.0 mV. At sf_cold the extracted mean minus 3 sigma lies 23 mV, or 2.3 sigma, above the limit, well clear of the 0.6 sigma standard error of a 16-sample estimate (design review R8). Mean minus 4.2 sigma there is 35.7 mV.
+The worst corner is sf_cold, with its fast nfet and slow pfet, as the plan expected. Design review R3 asked for sf_cold and fs_hot on both netlists: at sf_cold the extracted cell gives 46.9 mV and at fs_hot 72.9 mV. At sf_cold the extracted mean minus 3 sigma lies 22 mV, or 2.0 sigma, above the limit, well clear of the 0.6 sigma standard error of a 16-sample estimate (design review R8). Mean minus 4.2 sigma there is 33.7 mV.
 
 How it was run
 --------------
 
-The figures come from commit bc788ba. The extracted ones come from ``signoff run signoff/crave8t.toml --only spec`` and the schematic ones from ``signoff sim signoff/crave8t.toml hold --schematic --samples 16``. Mean and sigma are read from the two bounds that each run's spec/values.csv holds, mean minus and plus 3 sigma.
+The schematic figures come from ``signoff sim signoff/crave8t.toml hold --schematic --samples 16`` on commit bc788ba, and the extracted ones from ``signoff run signoff/crave8t.toml`` on commit 3e2194e, which carries the layout of doc/reports/layout.rst. Mean and sigma are read from the two bounds that each run's spec/values.csv holds, mean minus and plus 3 sigma.
 
 Larger runs with crave
 ----------------------
