@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from crave import snm, spice
+from crave.sizing import NETLIST, ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build/netlist/crave8t.spice"
 PER_DECK = 20
 LEVELS = ("vdd", "vss")
 

@@ -15,6 +15,12 @@ SIZE_HELP = """Hold SNM of crave8t from the equations and from the hold bench, s
 By default the signed-off cell, its sizes read from its xschem netlist."""
 
 
+def known_kit(kit):
+    """Refuse a kit that crave has no models for, before any run"""
+    if kit not in spice.KITS:
+        raise sizing.SizingError(f"unknown kit {kit!r}, known kits: {', '.join(spice.KITS)}")
+
+
 def size(arguments):
     """Run crave size"""
     corners = sizing.corner_list(arguments.corners, arguments.temp)
@@ -26,8 +32,7 @@ def size(arguments):
     sizes = {pair: sizing.size_pair(getattr(arguments, pair.replace("-", "_")))
              for pair in sizing.PAIRS if getattr(arguments, pair) is not None}
     out = Path(arguments.out)
-    if arguments.kit not in spice.KITS:
-        raise sizing.SizingError(f"unknown kit {arguments.kit!r}, known kits: {', '.join(spice.KITS)}")
+    known_kit(arguments.kit)
     study = sizing.run(corners, vdds, sizes=sizes, out=out, workers=arguments.workers, kit=arguments.kit)
 
     # Print the table and the retention point
@@ -62,8 +67,7 @@ def size(arguments):
 
 def yield_(arguments):
     """Run crave yield"""
-    if arguments.kit not in spice.KITS:
-        raise sizing.SizingError(f"unknown kit {arguments.kit!r}, known kits: {', '.join(spice.KITS)}")
+    known_kit(arguments.kit)
     if arguments.runs < tail.MINIMUM:
         raise tail.TailError(f"{arguments.runs} runs, at least {tail.MINIMUM} needed for a fit")
     if arguments.long < 0 or arguments.cells < 1 or not np.isfinite(arguments.limit):

@@ -40,7 +40,6 @@ REPORT = re.compile(r"^\s*(Total (analysis|elapsed) time|Total DRAM available|DR
                     r"|Stack|Library pages)\b[^=]*=")
 NAME = re.compile(r"^[A-Za-z_]\w*$")
 
-ANALYSES = (".op", ".dc", ".tran", ".ac", ".noise", ".tf", ".sens", ".pz", ".disto", ".sp")
 MEASURES = (".meas", ".measure")
 
 
@@ -185,52 +184,19 @@ def body(lines, cells):
     return kept
 
 
-def measure_cards(lines):
-    """Move the analyses and .meas cards of a deck without a control block into one
+def refuse_measure_cards(lines):
+    """Refuse .meas cards, which ngspice drops in batch mode under spicelib's -r rawfile
 
-    spicelib always starts ngspice with -r, and in batch mode ngspice then refuses every
-    .meas card ("No .measure possible in batch mode (-b) with -r rawfile set!"), so their
-    figures would be lost. The meas command of a control block is not affected. Each
-    analysis becomes a command in card order, and each measure follows the last analysis
-    of its kind.
+    spicelib always starts ngspice with -r, and ngspice then refuses every .meas card
+    ("No .measure possible in batch mode (-b) with -r rawfile set!"). The meas command of
+    a control block is not affected, so a deck must measure there.
     """
-    keywords = [line.split()[0].lower() if line.split() else "" for line in lines]
-    if not any(keyword in MEASURES for keyword in keywords):
-        return lines
-    if ".control" in keywords:
-        raise SpiceError("deck has .meas cards beside a .control block, and ngspice drops them "
-                         "under spicelib's -r rawfile; write them as meas commands in the block")
-
-    # Gather the cards with their continuation lines
-    kept, analyses, measures = [], [], []
-    current = None
     for line in lines:
         words = line.split()
-        keyword = words[0].lower() if words else ""
-        if line.lstrip().startswith("+") and current is not None:
-            current[-1] += " " + line.lstrip()[1:].strip()
-        elif keyword in ANALYSES:
-            analyses.append(line.strip()[1:])
-            current = analyses
-        elif keyword in MEASURES:
-            measures.append("meas " + " ".join(words[1:]))
-            current = measures
-        else:
-            kept.append(line)
-            current = None
-
-    # Follow the last analysis of each kind with its measures
-    control = [".control"]
-    last = {analysis.split()[0].lower(): index for index, analysis in enumerate(analyses)}
-    for measure in measures:
-        kind = measure.split()[1].lower() if len(measure.split()) > 1 else ""
-        if kind not in last:
-            raise SpiceError(f"{measure!r} has no .{kind} analysis in the deck")
-    for index, analysis in enumerate(analyses):
-        control.append(analysis)
-        control += [measure for measure in measures
-                    if last.get(measure.split()[1].lower()) == index]
-    return kept + control + [".endc"]
+        if words and words[0].lower() in MEASURES:
+            raise SpiceError(f"deck has the card {line.strip()!r}, which ngspice drops under spicelib's "
+                             "-r rawfile, so write it as a meas command in the .control block")
+    return lines
 
 
 def parameters(params):
@@ -342,7 +308,7 @@ def run(deck, corner="tt", temp=None, params=None, cells=(), expect=(), kit="sky
         (where / "cells.spice").write_text("\n".join(cell_lines) + "\n")
         header.append(".include cells.spice")
     # Repeat the parameters after the body, because the last .param of a name wins over the deck's default
-    wrapper = header + measure_cards(body(lines, names)) + parameters(params) + [".end"]
+    wrapper = header + refuse_measure_cards(body(lines, names)) + parameters(params) + [".end"]
     netlist = where / "run.sp"
     netlist.write_text("\n".join(wrapper) + "\n")
     (where / ".spiceinit").write_text(SPICEINIT)

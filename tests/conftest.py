@@ -1,6 +1,5 @@
 """Fixtures of the crave tests"""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,13 +35,9 @@ def report(capsys):
 @pytest.fixture(scope="session")
 def device_sweeps(built, tmp_path_factory, pytestconfig):
     """Sweep the cell's devices once a session at each corner asked for, at 0.4 V"""
-    from crave import device
+    from crave import device, sizing
 
-    cell = (built / "build/netlist/crave8t.spice").read_text()
-    devices = {name: (kind, float(width), float(length)) for name, kind, length, width in re.findall(
-        r"^X(M\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(nfet|pfet)_01v8\s+L=(\S+)\s+W=(\S+)", cell, re.M)}
-    if not devices:
-        pytest.fail("no kit device with plain L= and W= found in build/netlist/crave8t.spice")
+    devices = sizing.read_devices(built / "build/netlist/crave8t.spice")
     folder = tmp_path_factory.mktemp("device")
     found = {}
 

@@ -197,21 +197,13 @@ r2 b 0 1k
 """
 
 
-def test_batch_measures_survive_rawfile(report):
-    result = spice.run(BATCH, expect=["half"])
-    wrapper = (result.folder / "run.sp").read_text()
-    report(f"batch .meas: half {result.figures['half']}")
-    assert "dc v1 0 1 0.5\nmeas dc half find v(b) at=1\n.endc" in wrapper
-    assert result.figures["half"] == pytest.approx(0.5)
-
-
-def test_measures_beside_control_are_refused():
+def test_measure_cards_are_refused(report):
+    message = refusal(BATCH)
+    report(f"batch .meas: {message}")
+    assert "meas command in the .control block" in message
     text = deck("print v(b)").replace(".control", ".dc v1 0 1 0.5\n.meas dc half find v(b) at=1\n.control")
-    assert "meas commands in the block" in refusal(text)
+    assert "meas command in the .control block" in refusal(text)
 
-
-def test_measure_without_analysis_is_refused():
-    assert "has no .tran analysis" in refusal(BATCH.replace(".meas dc", ".meas tran"))
 
 
 def test_timeout(report):
