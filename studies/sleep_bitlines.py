@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crave import spice
+from crave import snm, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "build/netlist/crave8t.spice"
@@ -29,29 +29,12 @@ wrdata butterfly.txt v(xforward.qb) v(xbackward.q)
 """
 
 
-def smaller_lobe(x, forward, backward):
-    """Return the smaller lobe of a butterfly, negative where it is closed"""
-    # Rotate both curves by 45 degrees
-    scale = np.sqrt(0.5)
-    u = np.linspace(-x[-1] * scale, x[-1] * scale, 4001)
-    first = np.interp(u, (x - forward) * scale, (x + forward) * scale, left=np.nan, right=np.nan)
-    order = np.argsort(backward - x)
-    second = np.interp(u, ((backward - x) * scale)[order], ((backward + x) * scale)[order],
-                       left=np.nan, right=np.nan)
-
-    # Take each lobe on its own side of the diagonal
-    gap = first - second
-    low = np.nanmax(gap[u < 0]) * scale
-    high = np.nanmax(-gap[u > 0]) * scale
-    return min(low, high)
-
-
 def margin(corner, temp, vdd, vbl):
     """Run the butterfly at one supply and bitline level"""
     deck = DECK.format(vdd=vdd, vbl=vbl, step=STEP)
     result = spice.run(deck, corner=corner, temp=temp, cells=[CELL])
     data = np.loadtxt(result.folder / "butterfly.txt")
-    return smaller_lobe(data[:, 0], data[:, 1], data[:, 3])
+    return snm.lobes((data[:, 0], data[:, 1]), (data[:, 0], data[:, 3])).snm
 
 
 def retention(corner, temp, low_bitlines):
