@@ -2,12 +2,25 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 from crave import snm
 
 LEVELS = ("vdd", "vss")
+
+# Supply grid of the drv bench in mV
+LOWEST_MV = 20
+HIGHEST_MV = 600
+COARSE_MV = 20
+FINE_MV = 5
+SWEEP_TOP = 1e-3
+CURVE = re.compile(r"^forward_(vdd|vss)_(\d+)\.txt$")
+
+
+class PostError(ValueError):
+    """A run folder that gives no trustworthy figure"""
 
 
 def hold(folder):
@@ -31,7 +44,76 @@ def hold(folder):
     return figures
 
 
-BENCHES = {"hold": hold}
+def signed_series(folder, level):
+    """Return (supply in V, signed SNM of the smaller lobe in V) of one bitline level, by supply
+
+    Every coarse supply of the grid must be there, each with both curves swept up to its supply.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise PostError(f"run folder {folder} not found")
+    supplies = sorted(int(match.group(2)) for match in map(CURVE.match, (path.name for path in folder.iterdir()))
+                      if match and match.group(1) == level)
+    missing = [mv for mv in range(LOWEST_MV, HIGHEST_MV + 1, COARSE_MV) if mv not in supplies]
+    if missing:
+        raise PostError(f"bitlines at {level.upper()}: no butterfly at {', '.join(map(str, missing))} mV")
+    series = []
+    for mv in supplies:
+        forward = snm.read_vtc(folder / f"forward_{level}_{mv}.txt")
+        backward = snm.read_vtc(folder / f"backward_{level}_{mv}.txt")
+
+        # Check that both sweeps ran up to the supply named in the file
+        for name, (sweep, _) in (("forward", forward), ("backward", backward)):
+            if abs(sweep[-1] - mv * 1e-3) > SWEEP_TOP:
+                raise PostError(f"bitlines at {level.upper()}: the {name} curve of {mv} mV ends at "
+                                f"{sweep[-1] * 1e3:.3f} mV")
+        series.append((mv * 1e-3, snm.lobes(forward, backward).snm))
+    return series
+
+
+def crossing(series, name="series"):
+    """Return the supply in V at which the signed SNM turns positive, interpolated
+
+    The series must be negative at its lowest supply, positive at its highest, turn positive
+    once, and have its crossing bracketed by supplies at most 5 mV apart.
+    """
+    if len(series) < 2:
+        raise PostError(f"{name}: {len(series)} supplies, at least 2 needed")
+    supplies = [supply for supply, _ in series]
+    if any(later <= earlier for earlier, later in zip(supplies, supplies[1:])):
+        raise PostError(f"{name}: the supplies do not rise")
+    (lowest, first), (highest, last) = series[0], series[-1]
+    if first > 0:
+        raise PostError(f"{name}: bistable already at the lowest supply, {lowest * 1e3:.0f} mV "
+                        f"(signed SNM {first * 1e3:.2f} mV), so no crossing is bracketed")
+    if last <= 0:
+        raise PostError(f"{name}: monostable still at the highest supply, {highest * 1e3:.0f} mV "
+                        f"(signed SNM {last * 1e3:.2f} mV), so no crossing is bracketed")
+
+    # Find every rise of the signed SNM through zero
+    rises = [index for index in range(1, len(series)) if series[index - 1][1] <= 0 < series[index][1]]
+    if len(rises) > 1:
+        places = ", ".join(f"{series[index][0] * 1e3:.0f} mV" for index in rises)
+        raise PostError(f"{name}: the signed SNM turns positive {len(rises)} times, below {places}, "
+                        "so the cell has no single retention voltage")
+    (below, low), (above, high) = series[rises[0] - 1], series[rises[0]]
+    if above - below > FINE_MV * 1e-3 + 1e-9:
+        raise PostError(f"{name}: the crossing between {below * 1e3:.0f} and {above * 1e3:.0f} mV "
+                        f"was not refined to {FINE_MV} mV steps")
+    return below + (above - below) * (0 - low) / (high - low)
+
+
+def drv(folder):
+    """Return the retention-voltage figures in mV of one run folder, the worse of the two bitline levels"""
+    figures = {}
+    for level in LEVELS:
+        series = signed_series(folder, level)
+        figures[f"drv_bitlines_{level}_mv"] = crossing(series, f"bitlines at {level.upper()}") * 1e3
+    figures["drv_mv"] = max(figures.values())
+    return figures
+
+
+BENCHES = {"hold": hold, "drv": drv}
 
 
 def main(argv=None):
@@ -47,7 +129,7 @@ def main(argv=None):
     # Print the figures, or fail with the reason
     try:
         figures = BENCHES[arguments.bench](arguments.folder)
-    except snm.SnmError as error:
+    except (snm.SnmError, PostError) as error:
         print(f"error: {arguments.bench} post script: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
