@@ -72,10 +72,12 @@ def signed_series(folder, level):
 
 
 def crossing(series, name="series"):
-    """Return the supply in V at which the signed SNM turns positive, interpolated
+    """Return the supply in V above which the signed SNM stays positive, interpolated, and how often it rose
 
-    The series must be negative at its lowest supply, positive at its highest, turn positive
-    once, and have its crossing bracketed by supplies at most 5 mV apart.
+    The series must be negative at its lowest supply and positive at its highest. Where the
+    signed SNM turns positive more than once, the last rise is the retention voltage, because
+    the cell loses its data between the earlier ones. That rise must be bracketed by supplies at
+    most 5 mV apart.
     """
     if len(series) < 2:
         raise PostError(f"{name}: {len(series)} supplies, at least 2 needed")
@@ -90,26 +92,25 @@ def crossing(series, name="series"):
         raise PostError(f"{name}: monostable still at the highest supply, {highest * 1e3:.0f} mV "
                         f"(signed SNM {last * 1e3:.2f} mV), so no crossing is bracketed")
 
-    # Find every rise of the signed SNM through zero
+    # Take the last rise of the signed SNM through zero
     rises = [index for index in range(1, len(series)) if series[index - 1][1] <= 0 < series[index][1]]
-    if len(rises) > 1:
-        places = ", ".join(f"{series[index][0] * 1e3:.0f} mV" for index in rises)
-        raise PostError(f"{name}: the signed SNM turns positive {len(rises)} times, below {places}, "
-                        "so the cell has no single retention voltage")
-    (below, low), (above, high) = series[rises[0] - 1], series[rises[0]]
+    (below, low), (above, high) = series[rises[-1] - 1], series[rises[-1]]
     if above - below > FINE_MV * 1e-3 + 1e-9:
         raise PostError(f"{name}: the crossing between {below * 1e3:.0f} and {above * 1e3:.0f} mV "
                         f"was not refined to {FINE_MV} mV steps")
-    return below + (above - below) * (0 - low) / (high - low)
+    return below + (above - below) * (0 - low) / (high - low), len(rises)
 
 
 def drv(folder):
     """Return the retention-voltage figures in mV of one run folder, the worse of the two bitline levels"""
     figures = {}
+    rises = {}
     for level in LEVELS:
-        series = signed_series(folder, level)
-        figures[f"drv_bitlines_{level}_mv"] = crossing(series, f"bitlines at {level.upper()}") * 1e3
+        supply, rises[level] = crossing(signed_series(folder, level), f"bitlines at {level.upper()}")
+        figures[f"drv_bitlines_{level}_mv"] = supply * 1e3
     figures["drv_mv"] = max(figures.values())
+    for level in LEVELS:
+        figures[f"drv_rises_{level}"] = rises[level]
     return figures
 
 

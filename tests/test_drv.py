@@ -28,18 +28,28 @@ def coarse(crossing_mv, slope=0.5):
 def test_crossing_between_fine_steps():
     points = coarse(233) + series((225, -4.0), (230, -1.5), (235, 1.0))
     points.sort()
-    found = post.crossing(points) * 1e3
-    assert found == pytest.approx(230 + 5 * 1.5 / 2.5)
+    found, rises = post.crossing(points)
+    assert found * 1e3 == pytest.approx(230 + 5 * 1.5 / 2.5) and rises == 1
 
 
 def test_crossing_at_the_first_step():
     points = series((20, -0.2), (25, 0.3)) + coarse(22.5)[1:]
-    assert post.crossing(points) * 1e3 == pytest.approx(22.0)
+    assert post.crossing(points)[0] * 1e3 == pytest.approx(22.0)
 
 
 def test_crossing_at_the_last_step():
     points = coarse(598)[:-1] + series((595, -1.5), (600, 1.0))
-    assert post.crossing(points) * 1e3 == pytest.approx(598.0)
+    assert post.crossing(points)[0] * 1e3 == pytest.approx(598.0)
+
+
+def test_crossing_twice_takes_the_last_rise():
+    # Take the shape of a schematic sample at sf_cold, bistable at 235 mV, monostable at 240 and 245 mV
+    points = coarse(246)[:11] + series((230, -0.5), (235, 0.1), (240, -0.7), (245, -0.1), (250, 1.5), (255, 3.4)) \
+        + coarse(246)[12:]
+    points.sort()
+    found, rises = post.crossing(points)
+    assert rises == 2
+    assert found * 1e3 == pytest.approx(245 + 5 * 0.1 / 1.6)
 
 
 @pytest.mark.parametrize("case, points, says", [
@@ -47,7 +57,8 @@ def test_crossing_at_the_last_step():
     ("never crosses, bistable", series(*((mv, 1.0) for mv in range(20, 601, 20))), "bistable already"),
     ("bistable at the first step", series((20, 0.1), (25, 0.3), (40, 5.0), (600, 100.0)), "bistable already"),
     ("monostable at the last step", coarse(300)[:-1] + series((600, -0.1)), "monostable still"),
-    ("crosses twice", series((20, -1), (25, 1), (40, 3), (60, -1), (65, 2), (80, 9), (600, 90)), "turns positive 2 times"),
+    ("crosses twice, the last rise not refined", series((20, -1), (25, 1), (40, 3), (60, -1), (80, 9), (600, 90)),
+     "between 60 and 80 mV was not refined"),
     ("not refined", coarse(233), "not refined"),
     ("one supply", series((200, 1.0)), "at least 2"),
     ("supplies out of order", series((20, -1), (40, -0.5), (30, 1), (600, 90)), "do not rise"),
@@ -61,7 +72,7 @@ def test_crossing_fails_with_reason(report, case, points, says):
 
 def test_crossing_at_exactly_zero_counts_as_not_yet_positive():
     points = series((20, -5.0), (280, -2.0), (290, -1.0), (295, 0.0), (300, 1.0), (320, 5.0), (600, 100.0))
-    assert post.crossing(points) * 1e3 == pytest.approx(295.0)
+    assert post.crossing(points)[0] * 1e3 == pytest.approx(295.0)
 
 
 @pytest.fixture(scope="module")
@@ -239,5 +250,12 @@ def test_transient_held_long_enough(built, bench_tt, report):
     lowest = lowest_kept(figures, holds, held_apart)
     report(f"100 ms hold at tt, nominal: lowest supply holding both states apart {lowest} mV, "
            f"bench {bench_tt:.2f} mV")
+
+    # Report which cells lose their data on the return to 0.5 V
+    for mv in holds:
+        lost = [cell for cell in range(4) if held_apart(figures, mv, cell)
+                and not back_at_full_supply(figures, mv, cell)]
+        report(f"  {mv} mV: held apart {sum(held_apart(figures, mv, cell) for cell in range(4))} of 4, "
+               f"held apart but read wrong at 0.5 V: {', '.join(f'x{cell} storing {stored(cell)}' for cell in lost) or 'none'}")
     assert min(holds) < lowest < max(holds)
     assert abs(lowest - bench_tt) <= TOLERANCE_MV

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {crave8t data-retention voltage} -120 -520 0 0 0.6 0.6 {}
-T {The hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, then at 5 mV steps below the first bistable supply,
+T {The hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, then at 5 mV steps below the last supply that turns bistable,
 with the write bitlines first at VDD and then at VSS. Q and then QB are forced through resistors that switch between 100 Ohm and 1e18 Ohm.} -120 -460 0 0 0.3 0.3 {}
 C {xschem/crave8t.sym} 200 0 0 0 {name=xdut}
 N 120 -40 80 -40 {lab=WWL}
@@ -68,7 +68,7 @@ vforceqb forceqb 0 0
 rforceqb forceqb xdut.qb \{rqb\}
 
 .control
-* Lay out the coarse grid and the refinement below the first bistable supply
+* Lay out the coarse grid and the refinement below the last rise to bistable
 let lowest = 0.02
 let coarse = 0.02
 let fine = 0.005
@@ -79,7 +79,8 @@ let fine_points = 100
 let threshold = 1e-18
 
 * Declare the loop vectors before the first analysis, so that every plot sees them
-let first = -1
+let rise = -1
+let before = 0
 let step = 0
 let run = 1
 let supply = 0
@@ -88,23 +89,25 @@ let millivolts = 0
 let sweep_step = 0
 let bitline = 0
 let bistable = 0
+let rise_mv = 0
 
 * Hold the write bitlines at VDD, then at VSS
 let low = 0
 foreach level vdd vss
-  let first = -1
+  let rise = -1
+  let before = 0
   let step = 0
   while step < coarse_count + fine_count
 
-    * Take the coarse supplies, then 5 mV steps from the first bistable one down by 25 mV
+    * Take the coarse supplies, then 5 mV steps from the last rise down by 25 mV
     let run = 1
     if step < coarse_count
       let supply = lowest + coarse * step
       let points = coarse_points
     else
-      let supply = lowest + coarse * first - fine * (step - coarse_count)
+      let supply = lowest + coarse * rise - fine * (step - coarse_count)
       let points = fine_points
-      if first < 1
+      if rise < 1
         let run = 0
       end
       if supply < lowest - 1e-6
@@ -135,18 +138,25 @@ foreach level vdd vss
       let pushed = i(vforceqb)
       let bistable = bistable + vecmax((pushed gt threshold) * (avg(pushed lt -threshold) gt 0))
 
-      * Keep the first bistable coarse supply
+      * Keep the last coarse supply that turns bistable, where the retention voltage lies
       if step < coarse_count
         if bistable gt 0
-          if first lt 0
-            let first = step
+          if before eq 0
+            let rise = step
           end
+          let before = 1
+        else
+          let before = 0
         end
       end
     end
     let step = step + 1
   end
-  echo drv_first_bistable_$level = $&first
+  let rise_mv = 0
+  if rise gt 0
+    let rise_mv = floor((lowest + coarse * rise) * 1000 + 0.5)
+  end
+  echo drv_coarse_rise_\{$level\}_mv = $&rise_mv
   let low = 1
 end
 .endc
