@@ -27,7 +27,7 @@ Findings of the first review
      - blocker
      - Access devices 1.50/0.30 and pull-up 0.42/0.25 as the starting sizes. The write bench sweeps WBL to -0.3 V so that a weak sample prints a negative margin.
      - The write bench at tt, ss_cold, fs_cold and fs_hot with 16 samples, on the schematic and extracted, with no voided sample.
-     - Not built. Open as crave8t:spec:write_margin.
+     - The write bench (xschem/tb_write.sch) sweeps WBL and then WBLB to -0.3 V and prints the worse side as wtm_mv, negative where a sample flips only below 0 V. ``signoff run`` runs it at all seven corners with 16 samples on the extracted cell, and doc/reports/write.rst gives the schematic and extracted figures with no voided sample. tests/test_write.py checks the worse-side pick in both orders, the trip against a transient write 10 mV either side of it, and the sweep end at -0.3 V. The row is missed at fs_hot and fs_cold and stays open as crave8t:spec:write_margin until the sizing study.
    * - R3
      - With 0.42/0.30 pull-ups, 16 samples at sf_cold gave a hold SNM of -3 to -19 mV at mean minus 3 sigma, with one monostable sample.
      - major
@@ -39,13 +39,13 @@ Findings of the first review
      - major
      - The DC and operating-point benches set their state with .nodeset, print Q and QB, and fail a run that did not settle in the intended full-rail state.
      - tests/test_leak.py. ``test_ic_only_is_refused`` runs the case tests/cases/leak_ic_only.sed, which sets both cells with .ic alone, and expects the state check to void the run. ``test_bench_matches_hand_sum`` compares both state currents at tt with a sum of single-device off-currents.
-     - Built for the leak bench. The write bench follows the same rule when it lands.
+     - Built for the leak bench and the write bench. tests/test_write.py runs tests/cases/write_wrong_state.sed, which starts the first sweep with Q low, and tests/cases/write_ic_only.sed, which sets the cell with .ic alone, and expects the write state check to refuse both.
    * - R5
      - A retention-voltage grid from 0.10 V to 0.40 V did not bracket the DRV at tt or at sf_cold.
      - major
      - Supplies from 0.02 V to 0.60 V, refined to 5 mV around the crossing, and a post script that exits non-zero when no crossing is bracketed.
      - Unit cases of the post script for a series that never crosses, crosses at either end or crosses twice, and the drv bench at tt and sf_cold.
-     - Not built. Open as crave8t:spec:drv.
+     - The drv bench (xschem/tb_drv.sch) sweeps from 0.02 V to 0.60 V and refines to 5 mV below the first bistable supply. ``signoff run`` prints 16 figures at each of the seven corners on the extracted cell, doc/reports/drv.rst gives them, and the row is met. tests/test_drv.py holds the unit cases of the post script (never crosses, crosses at the first or the last step, crosses twice, crossing not refined, missing and garbled files) and the transient check of the figure at tt.
    * - R6
      - At ss_cold the read stack moved RBL by 3 to 18 mV in 200 ns and a write took 57 to 193 us, so both pattern rows failed with a cycle sized for tt.
      - major
@@ -83,7 +83,7 @@ The second review found three cases by reading the plan and the specification. E
      - The hold and drv benches keep WBL and WBLB at VDD, but a sensor node powers down its write drivers in sleep and the bitlines fall to VSS. The access device then leaks beside the off pull-down, and the pull-up of the slow pfet at sf must hold off more current.
      - The hold and drv benches run with the write bitlines at VDD and again at VSS, and print the worse figure. The README states both levels as allowed in retention.
      - ``python3 studies/sleep_bitlines.py`` on the schematic, nominal, no mismatch. The nominal retention voltage rose from 229.1 to 245.5 mV at sf_cold and from 125.0 to 146.4 mV at sf_hot with the bitlines at VSS, and moved by less than 6 mV at the other five corners.
-     - Fixed in the hold bench, which sweeps both bitline levels and reports the worse (``test_post_script_takes_either_level`` in tests/test_snm.py). The drv bench is not built yet, so the rule stays open under crave8t:spec:drv.
+     - Fixed in the hold bench, which sweeps both bitline levels and reports the worse (``test_post_script_takes_either_level`` in tests/test_snm.py), and in the drv bench, which prints drv_bitlines_vdd_mv and drv_bitlines_vss_mv and takes the worse as drv_mv (``test_worse_level_in_both_orders`` in tests/test_drv.py). doc/reports/drv.rst gives which level sets the figure at each corner.
    * - S2
      - The behavioural Verilog and ``crave duty`` judge a whole array by the mean plus 3 sigma retention voltage of one cell. At that voltage about 0.135% of cells fail, so roughly 29% of 256-bit arrays lose a bit while the model keeps every bit.
      - The array retention voltage comes from the cell's retention-voltage distribution at a stated array yield and the array's number of cells, and both the Verilog threshold and the margin of ``crave duty`` use it.

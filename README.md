@@ -15,7 +15,7 @@ crave8t is a 6T latch with a differential write port and a two-transistor read b
 | VDD | supply | cell supply, 0.35 V in retention and 0.5 V when active |
 | VSS | supply | ground and p-substrate tie |
 
-In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let them fall to VSS when the write drivers power down. The hold SNM row is measured with the write bitlines at both levels and reports the worse, because at the sf corners a low write bitline raises the nominal retention voltage by about 20 mV (see the design review table, case S1). The retention-voltage bench will do the same when it lands.
+In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let them fall to VSS when the write drivers power down. The hold SNM row is measured with the write bitlines at both levels and reports the worse, because at the sf corners a low write bitline raises the nominal retention voltage by about 20 mV (see the design review table, case S1). The retention-voltage bench does the same.
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
@@ -98,8 +98,25 @@ It prints the fit, the 1% and 0.1% quantiles of the tail model and of a plain no
 |---|---|---|
 | leak | xschem/tb_leak.sch, netlisted to build/benches/leak.spice | leak_pa, the larger standby current of one cell over its two data states, in pA |
 | hold | xschem/tb_hold.sch, netlisted to build/benches/hold.spice | snm_mv, snm_high_mv and snm_low_mv, the hold SNM and its two lobes, each the worse of the two write-bitline levels, in mV |
+| drv | xschem/tb_drv.sch, netlisted to build/benches/drv.spice | drv_mv, the data-retention voltage, the worse of drv_bitlines_vdd_mv and drv_bitlines_vss_mv, in mV |
+| write | xschem/tb_write.sch, netlisted to build/benches/write.spice | wtm_mv, the write trip margin of the worse side, with wtm_left_mv and wtm_right_mv, in mV, and twrite_ns, the write time at WBL = 0 V, in ns |
 
 The leak bench sets its two cells with .nodeset and refuses a run whose cells did not settle in opposite full-rail states, because .ic does not act in an operating point. The hold bench keeps the latch closed and forces Q, then QB, through resistors that switch between 1 mOhm and 1e18 Ohm, once with WBL and WBLB at VDD and once at VSS. Its post script, `python3 -m crave.post hold`, reads the four curves from the run folder and prints the figures. It fails with the reason when a curve is missing, empty, garbled or not monotonic.
+
+The drv bench repeats the hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, at each write-bitline level. It forces the nodes through 100 Ohm rather than 1 mOhm, because at 1 mOhm the forcing current cannot resolve the femtoampere currents of the sf_cold corner. While it sweeps, it looks in the forcing current for a metastable point, where the current the cell pushes into the node turns from negative to positive. Below the last coarse supply at which the cell turns bistable, it sweeps again in 5 mV steps down by 25 mV. Its post script, `python3 -m crave.post drv`, takes the signed SNM of the smaller lobe at every supply and prints the supply above which it stays positive, interpolated between the two supplies that bracket it. A cell may turn bistable more than once, as one schematic sample at sf_cold does at 235 mV and again at 250 mV, and it loses its data in between, so the last rise is the retention voltage. The post script prints how often each level rose as drv_rises_vdd and drv_rises_vss.
+
+The post script refuses a run, with the reason, in these cases.
+
+| Case | Reason printed |
+|---|---|
+| bistable at 20 mV | no crossing is bracketed |
+| monostable at 600 mV | no crossing is bracketed |
+| the last rise lies between two supplies more than 5 mV apart | the crossing was not refined |
+| a coarse supply, a curve or the run folder is missing, or a curve is garbled or stops short of its supply | the file and what is wrong with it |
+
+The coarse sweeps take 25 points and the refined ones 100, so that a run takes a few seconds. At 16 samples each of tt, ff_hot, fs_hot and sf_cold on the extracted cell, this grid gave drv_mv within 0.34 mV of a grid of 200 points everywhere with 45 mV of refinement in 63 of the 64 samples, and 1.73 mV lower in the last (doc/reports/drv.rst).
+
+The write bench holds WWL at VDD and sets the cell with .nodeset, because .ic does not act in a DC sweep. It sweeps WBL from VDD down to -0.3 V with Q high, then restarts the same cell with QB high and sweeps WBLB. Each trip is the bitline voltage at which the high node falls through VDD/2, and wtm_mv is the lower of the two, so a cell that flips only below 0 V prints a negative margin. The bench refuses a run whose sweep did not start in the intended state, or whose cell did not flip by -0.3 V. It allows the low node up to 20% of VDD at the start, because the open access device lifts it to about 58 mV at fs_hot. A transient then writes Q low at WBL = 0 V, and twrite_ns is the time from WWL crossing VDD/2 to Q and QB crossing each other. A cell that does not write within 2 ms prints no twrite_ns and keeps its run.
 
 Every ngspice run uses `gmin=1e-15` and `abstol=1e-15`, because the cell currents are picoamperes and the default gmin of 1e-12 S would hide them.
 
