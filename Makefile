@@ -48,10 +48,10 @@ test: all
 signoff: all
 	signoff run signoff/crave8t.toml
 
-# Run the retention sizing table and write its report
+# Run the retention sizing table at the five processes at 27 C and the locked corners, and write its report
 study: all
-	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs --supplies 0.3:0.6:0.05 --vdd 0.35 \
-	  --out build/study --report doc/reports/retention_sizing.rst
+	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot \
+	  --supplies 0.3:0.6:0.05 --vdd 0.35 --workers 3 --out build/study --report doc/reports/retention_sizing.rst
 
 # Compare the 40-run tail fit with long Monte Carlo runs
 yield-long: all

@@ -40,11 +40,15 @@ def size(arguments):
     print(sizing.table(study.points))
     print()
     retention = study.at(arguments.vdd)
-    worst = sizing.worst(retention)
     for point in retention:
-        print(f"at {arguments.vdd:.3f} V, {point.corner}: simulated {point.simulated:.1f} mV, "
-              f"paper model {point.paper:.1f} mV, with DIBL {point.dibl:.1f} mV")
-    print(f"worst corner at {arguments.vdd:.3f} V: {worst.corner}, simulated {worst.simulated:.1f} mV")
+        print(f"at {arguments.vdd:.3f} V, {point.corner}: simulated {sizing.shown(point.simulated, '.1f')} mV, "
+              f"paper model {sizing.shown(point.paper, '.1f')} mV, with DIBL {sizing.shown(point.dibl, '.1f')} mV"
+              + ("" if point.holds is not False else ", the hold bench holds no state"))
+    if any(point.simulated is not None for point in retention):
+        worst = sizing.worst(retention)
+        print(f"worst corner at {arguments.vdd:.3f} V: {worst.corner}, simulated {worst.simulated:.1f} mV")
+    else:
+        print(f"no corner has a simulated figure at {arguments.vdd:.3f} V")
 
     # Write the table, the plots and the misses
     written = [sizing.write_csv(study.points, out / "retention_sizing.csv"),
@@ -52,9 +56,12 @@ def size(arguments):
     for point in retention:
         models = study.models[point.corner][point.vdd]
         written.append(sizing.plot_butterfly(point, models, out / f"butterfly_{point.corner}.png"))
+    missed = sizing.misses(study.points)
+    unfitted = sizing.unfitted(study.points)
     rows = sizing.pending_rows(study.points)
     (out / "agreement.txt").write_text("".join(row + "\n" for row in rows))
-    print(f"{len(rows)} points miss the simulation by more than {sizing.AGREEMENT_MV:g} mV, listed in {out / 'agreement.txt'}")
+    print(f"{len(missed)} model points miss the simulation by more than {sizing.AGREEMENT_MV:g} mV and "
+          f"{len(unfitted)} have no comparison, listed in {out / 'agreement.txt'}")
     if arguments.report:
         commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
                                 capture_output=True, text=True).stdout.strip() or "unknown"
@@ -139,7 +146,7 @@ def parser():
         command.add_argument(f"--{pair.replace('_', '-')}", dest=pair, default=None,
                              help=f"W/L in um of {' and '.join(names)}")
     command.add_argument("--out", default=str(sizing.ROOT / "build/size"), help="output folder")
-    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
+    command.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default 3)")
     command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     command.add_argument("--report", default=None, help="also write the table as a reStructuredText report")
     command.set_defaults(run=size)

@@ -27,9 +27,10 @@ STEP = 0.005
 GATE_START = 0.05
 DRAIN_START = 0.1
 DRAIN_BIASES = (0.5, 1.0)
-FLOOR = 1
 POINTS = 10
 SLOPE_RANGE = (1.0, 3.0)
+EMISSION = np.round(np.arange(1.0, 2.0 + 1e-9, 0.01), 2)
+JUNCTION_TOLERANCE = 0.05
 NAME = re.compile(r"^[A-Za-z]\w*$")
 
 
@@ -76,11 +77,48 @@ class Model:
         return self.i0 * np.exp((vgs + self.eta * vds) / (self.n * self.vt)) * -np.expm1(-vds / self.vt)
 
 
+@dataclass(frozen=True)
+class Junction:
+    """Drain-body current of one device at reverse bias, magnitudes for the pfet
+
+    I_J = saturation (1 - exp(-V_DB / (emission V_T))) + conductance V_DB. The first term
+    is the kit's diode, the second mostly the gmin that ngspice puts across each junction.
+    """
+
+    kind: str
+    w: float
+    l: float
+    saturation: float
+    emission: float
+    conductance: float
+    temp: float
+
+    def __post_init__(self):
+        check_device("junction", self.kind, self.w, self.l)
+        for name in ("saturation", "emission", "conductance", "temp"):
+            if not math.isfinite(getattr(self, name)):
+                raise DeviceError(f"junction {name} is not a finite number")
+        if self.saturation < 0 or self.conductance < 0 or self.emission <= 0:
+            raise DeviceError(f"junction needs a non-negative saturation current and conductance and a positive "
+                              f"emission coefficient, got {self.saturation:g} A, {self.conductance:g} S, "
+                              f"{self.emission:g}")
+
+    @property
+    def vt(self):
+        return thermal_voltage(self.temp)
+
+    def current(self, vdb):
+        vdb = np.asarray(vdb, dtype=float)
+        return self.saturation * -np.expm1(-vdb / (self.emission * self.vt)) + self.conductance * vdb
+
+
 @dataclass
 class Sweep:
     """Measured currents of one device at one supply, magnitudes in A
 
-    gate holds (V_GS, I_D) at V_DS = vdd. drain holds one (V_GS, V_DS, I_D) for each gate bias.
+    gate holds (V_GS, I_CH) at V_DS = vdd. drain holds one (V_GS, V_DS, I_CH) for each gate
+    bias. I_CH is the channel current, read at the source. junction holds (V_DB, I_J), the
+    drain-body current read at the body during the first drain sweep.
     """
 
     kind: str
@@ -90,6 +128,7 @@ class Sweep:
     vdd: float
     gate: tuple
     drain: list
+    junction: tuple = None
 
 
 def check_device(name, kind, w, l):
@@ -127,6 +166,14 @@ def deck(devices, supplies, kit="sky130"):
     the swept nodes gate and drain through controlled sources (inverted for a pfet),
     so one DC sweep measures every device at once. The drain is swept at V_GS of
     VDD/2 and VDD.
+
+    Read the channel current at the source and the drain junction's at the body, never at
+    the drain. The drain carries both, and at -40 C the gmin that ngspice puts across the
+    drain junction (1e-15 S) matches the whole channel of a long pfet at the sf corner: a
+    0.42/0.35 pfet at sf, -40 C, 0.3 V on the drain and |V_GS| = 0.3 V gives 3.6e-16 A at
+    the source and 3.0e-16 A at the body. The source junction sits at zero bias, so its
+    diode and its gmin carry nothing, and the kit's models switch off gate tunnelling
+    (igcmod = igbmod = 0), so the source current is the channel current alone.
     """
     lines = ["* crave device fit", "vgate gate 0 0", "vdrain drain 0 0"]
     for name, (kind, w, l) in devices.items():
@@ -136,11 +183,12 @@ def deck(devices, supplies, kit="sky130"):
             "",
             f"* {name} {kind} {w:g}/{l:g}",
             f"egate_{label} g_{label} 0 gate 0 {sign}",
-            f"edrain_{label} dd_{label} 0 drain 0 {sign}",
-            f"vsense_{label} dd_{label} d_{label} 0",
-            f"x{label} d_{label} g_{label} 0 0 {KIT_DEVICES[kit][kind]} L={l:g} W={w:g} {GEOMETRY}",
+            f"edrain_{label} d_{label} 0 drain 0 {sign}",
+            f"vsource_{label} s_{label} 0 0",
+            f"vbody_{label} b_{label} 0 0",
+            f"x{label} d_{label} g_{label} s_{label} b_{label} {KIT_DEVICES[kit][kind]} L={l:g} W={w:g} {GEOMETRY}",
         ]
-    currents = " ".join(f"i(vsense_{name.lower()})" for name in devices)
+    currents = " ".join(f"i(vsource_{name.lower()}) i(vbody_{name.lower()})" for name in devices)
 
     # Sweep the gate at V_DS = VDD, then the drain at each gate bias, at each supply
     lines += ["", ".control"]
@@ -205,21 +253,23 @@ def measure(devices, corner="tt", temp=27, supplies=(0.4,), kit="sky130", folder
         raise DeviceError(f"device run in {result.folder} finished {result.figures['sweeps']:g} of "
                           f"{len(supplies)} supplies")
 
-    # Turn the pfet currents into magnitudes
-    signs = np.array([1.0 if kind == "nfet" else -1.0 for kind, _, _ in devices.values()])
+    # Turn the pfet currents into magnitudes, two columns a device
+    signs = np.repeat([1.0 if kind == "nfet" else -1.0 for kind, _, _ in devices.values()], 2)
+    count = 2 * len(devices)
     found = {}
     for index, vdd in enumerate(supplies):
-        gate_voltage, gate_current = read_sweep(result.folder / f"gate_{index}.txt", len(devices), vdd)
+        gate_voltage, gate_current = read_sweep(result.folder / f"gate_{index}.txt", count, vdd)
+        gate_current = gate_current * signs
         drains = []
         for bias_index, bias in enumerate(DRAIN_BIASES):
-            voltage, current = read_sweep(result.folder / f"drain_{index}_{bias_index}.txt", len(devices), vdd)
+            voltage, current = read_sweep(result.folder / f"drain_{index}_{bias_index}.txt", count, vdd)
             drains.append((bias * vdd, voltage, current * signs))
-        gate_current = gate_current * signs
-        found[vdd] = {
-            name: Sweep(kind, w, l, float(temp), vdd, (gate_voltage, gate_current[:, column]),
-                        [(bias, voltage, current[:, column]) for bias, voltage, current in drains])
-            for column, (name, (kind, w, l)) in enumerate(devices.items())
-        }
+        found[vdd] = {}
+        for column, (name, (kind, w, l)) in enumerate(devices.items()):
+            channel, body = 2 * column, 2 * column + 1
+            found[vdd][name] = Sweep(kind, w, l, float(temp), vdd, (gate_voltage, gate_current[:, channel]),
+                                     [(bias, voltage, current[:, channel]) for bias, voltage, current in drains],
+                                     (drains[0][1], drains[0][2][:, body]))
     return found
 
 
@@ -232,12 +282,7 @@ def gmin():
 
 
 def usable(name, label, vgs, vds, current, start, vdd):
-    """Return the points of one sweep that the fit may use, as V_GS, V_DS and ln I_D
-
-    Subtract the floor of gmin times V_DS that ngspice adds to the drain current, and keep
-    the points from start upwards where the remainder is at least as large again. The
-    slow pfet of the cold sf corner lies on this floor up to about V_GS = 0.2 V.
-    """
+    """Return the points of one sweep from start upwards, as V_GS, V_DS and ln I_CH"""
     swept = vgs if label == "gate" else vds
     inside = swept >= start - 1e-9
     bad = inside & ~(current > 0)
@@ -245,25 +290,57 @@ def usable(name, label, vgs, vds, current, start, vdd):
         at = np.nonzero(bad)[0][0]
         raise DeviceError(f"{name}: non-positive current {current[at]:g} A in the {label} sweep at "
                           f"V_GS {vgs[at]:g} V, V_DS {vds[at]:g} V, VDD {vdd:g} V")
-    floor = gmin() * vds
-    channel = current - floor
-    kept = inside & (channel >= FLOOR * floor)
-    return vgs[kept], vds[kept], np.log(channel[kept])
+    return vgs[inside], vds[inside], np.log(current[inside])
+
+
+def fit_junction(sweep, name="device"):
+    """Fit the diode and the conductance of the drain-body current
+
+    The least squares run on the relative error from the first step upwards, with the
+    saturation current and the conductance kept non-negative, for each emission
+    coefficient from 1 to 2 in steps of 0.01. The best fit must follow every point within
+    JUNCTION_TOLERANCE.
+    """
+    from scipy.optimize import nnls
+
+    if sweep.junction is None:
+        raise DeviceError(f"{name}: the sweep holds no drain-body current")
+    voltage, current = (np.asarray(values, dtype=float) for values in sweep.junction)
+    kept = voltage >= STEP - 1e-9
+    voltage, current = voltage[kept], current[kept]
+    if len(voltage) < POINTS or np.any(current <= 0):
+        raise DeviceError(f"{name}: the drain-body current at VDD {sweep.vdd:g} V is not a positive reverse "
+                          f"current at {POINTS} points or more")
+
+    # Try each emission coefficient
+    vt = thermal_voltage(sweep.temp)
+    best = None
+    for emission in EMISSION:
+        matrix = np.column_stack([-np.expm1(-voltage / (emission * vt)), voltage]) / current[:, None]
+        solution, _ = nnls(matrix, np.ones_like(voltage))
+        error = np.max(np.abs(matrix @ solution - 1))
+        if best is None or error < best[0]:
+            best = (error, emission, solution)
+    error, emission, (saturation, conductance) = best
+    if error > JUNCTION_TOLERANCE:
+        raise DeviceError(f"{name}: the drain-body current at VDD {sweep.vdd:g} V leaves a diode and a conductance "
+                          f"by up to {error:.1%}, more than {JUNCTION_TOLERANCE:.0%}")
+    return Junction(sweep.kind, sweep.w, sweep.l, float(saturation), float(emission), float(conductance),
+                    sweep.temp)
 
 
 def fit_sweep(sweep, name="device"):
-    """Fit the paper's model and the model with DIBL to one sweep
+    """Fit the paper's model and the model with DIBL to the channel, and the drain junction
 
-    The least squares run in log current, above the gmin floor (see usable). The paper's
-    model takes V_GS from 50 mV to VDD at V_DS = VDD. The model with DIBL takes these points
-    and V_DS from 100 mV to VDD at V_GS of VDD/2, where the inverters switch, and of VDD,
-    which clears the gmin floor at every locked corner from 0.3 V up.
+    The least squares run in log current. The paper's model takes V_GS from 50 mV to VDD
+    at V_DS = VDD. The model with DIBL takes these points and V_DS from 100 mV to VDD at
+    V_GS of VDD/2, where the inverters switch, and of VDD.
 
     The cell's devices see gate voltages from 0 to VDD, so the fit covers that span. It
     starts at 50 mV because the measured curves bend below it (the local n of the tt nfet
     rises from 1.43 to 1.7 at 0 V). The drain sweeps start at 100 mV (4 V_T), where
     1 - exp(-V_DS/V_T) is within 2% of one, so their slope is DIBL and not the diffusion
-    term.
+    term. The junction comes from fit_junction.
     """
     vt = thermal_voltage(sweep.temp)
 
@@ -278,7 +355,7 @@ def fit_sweep(sweep, name="device"):
                              np.asarray(current, dtype=float), DRAIN_START, sweep.vdd))
     if len(gate[0]) < POINTS:
         raise DeviceError(f"{name}: {len(gate[0])} points of the gate sweep at VDD {sweep.vdd:g} V lie above "
-                          f"{GATE_START * 1e3:g} mV and the gmin floor, at least {POINTS} needed")
+                          f"{GATE_START * 1e3:g} mV, at least {POINTS} needed")
     both = [np.concatenate(parts) for parts in zip(gate, *drains)]
 
     # Fit ln I0 and 1/(n V_T), and with DIBL eta/(n V_T) as well
@@ -294,19 +371,32 @@ def fit_sweep(sweep, name="device"):
                               f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}, so the sweep is not sub-threshold")
         models[label] = Model(sweep.kind, sweep.w, sweep.l, float(np.exp(log_i0)), float(n),
                               float(drain_slope / slope), sweep.temp)
+    models["junction"] = fit_junction(sweep, name)
     return models
 
 
-def fit_supplies(devices, corner="tt", temp=27, supplies=(0.4,), kit="sky130", folder=None):
+def fit_supplies(devices, corner="tt", temp=27, supplies=(0.4,), kit="sky130", folder=None, strict=True):
     """Fit every device at every supply from one ngspice run
 
-    devices maps a name to (kind, w, l) in um. Return {vdd: {name: {'paper': Model, 'dibl': Model}}}.
+    devices maps a name to (kind, w, l) in um. Return
+    {vdd: {name: {'paper': Model, 'dibl': Model, 'junction': Junction}}}. With strict
+    False a device that gives no model at a supply stands as its DeviceError, so that
+    the caller can go on with the rest.
     """
     sweeps = measure(devices, corner, temp, supplies, kit, folder)
-    return {vdd: {name: fit_sweep(sweep, name) for name, sweep in found.items()}
-            for vdd, found in sweeps.items()}
+    found = {}
+    for vdd, named in sweeps.items():
+        found[vdd] = {}
+        for name, sweep in named.items():
+            try:
+                found[vdd][name] = fit_sweep(sweep, name)
+            except DeviceError as error:
+                if strict:
+                    raise
+                found[vdd][name] = error
+    return found
 
 
 def fit(devices, corner="tt", temp=27, vdd=0.4, kit="sky130", folder=None):
-    """Fit every device at one supply and return {name: {'paper': Model, 'dibl': Model}}"""
+    """Fit every device at one supply and return {name: {'paper': Model, 'dibl': Model, 'junction': Junction}}"""
     return fit_supplies(devices, corner, temp, (vdd,), kit, folder)[vdd]

@@ -19,6 +19,7 @@ HOLD = ROOT / "build/benches/hold.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 AGREEMENT_MV = 15.0
 MODELS = ("paper", "dibl")
+LABELS = {"paper": "paper model", "dibl": "model with DIBL"}
 
 # Device pairs that a sizing changes together
 PAIRS = {
@@ -50,7 +51,11 @@ class Corner:
 
 @dataclass
 class Point:
-    """Equation and simulation SNM of one corner and supply, in mV"""
+    """Equation and simulation SNM of one corner and supply, in mV
+
+    A figure that could not be made is None, and reasons says why for each model or for
+    the simulation.
+    """
 
     corner: str
     vdd: float
@@ -58,9 +63,27 @@ class Point:
     dibl: float
     simulated: float
     folder: Path = field(default=None, repr=False)
+    reasons: dict = field(default_factory=dict)
+
+    @property
+    def holds(self):
+        """Whether the hold bench finds two stable states, None without a simulation"""
+        return None if self.simulated is None else bool(self.simulated > 0)
 
     def miss(self, model):
-        return getattr(self, model) - self.simulated
+        """Return the model's SNM minus the simulated one, a closed lobe counting as 0 mV, or None"""
+        figure = getattr(self, model)
+        if figure is None or self.simulated is None:
+            return None
+        return max(figure, 0.0) - max(self.simulated, 0.0)
+
+    def reason(self, model):
+        """Return why a model has no comparison at this point, or None"""
+        if self.simulated is None:
+            return self.reasons.get("simulated", "no hold bench figure")
+        if getattr(self, model) is None:
+            return self.reasons.get(model, "no equation figure")
+        return None
 
 
 def size_pair(text):
@@ -153,40 +176,62 @@ def ensure_built():
 
 
 def simulate(corner, vdd, netlist, folder, kit="sky130"):
-    """Run the hold bench once, nominal, and return its SNM in mV and run folder"""
+    """Run the hold bench once, nominal, and return its SNM in mV, run folder and any reason
+
+    A butterfly that the post script refuses gives no figure and its reason, so that the
+    other points go on. A failed ngspice run still stops the study.
+    """
     result = spice.run(HOLD, corner=corner.process, temp=corner.temp, params={"vdd": vdd},
                        cells=[netlist], folder=folder, kit=kit)
-    return post.hold(result.folder)["snm_mv"], result.folder
+    try:
+        return float(post.hold(result.folder)["snm_mv"]), result.folder, None
+    except snm.SnmError as error:
+        return None, result.folder, f"hold bench at {corner.name}, {vdd:.3f} V: {error}"
 
 
 def equation(models, vdd):
-    """Return the equation SNM in mV of both models, the worse of the two bitline levels"""
-    from crave import vtc
+    """Return the equation SNM in mV of both models, the worse of the two bitline levels
 
+    Return {model: (SNM, None)} or {model: (None, reason)}, the reason naming the device
+    whose fit failed or the step of the equations that did.
+    """
+    from crave import device, vtc
+
+    latch = [name for names in SIDES.values() for name in names.values()]
+    failed = [str(models[name]) for name in latch if isinstance(models[name], device.DeviceError)]
     found = {}
     for model in MODELS:
+        if failed:
+            found[model] = (None, "; ".join(failed))
+            continue
         worst = None
-        for vbl in (vdd, 0.0):
-            forward, backward = vtc.butterfly(side_models(models, "left", model),
-                                              side_models(models, "right", model),
-                                              vdd=vdd, vbl=vbl, dibl=(model == "dibl"))
-            value = snm.lobes(forward, backward).snm * 1e3
-            worst = value if worst is None else min(worst, value)
-        found[model] = worst
+        try:
+            for vbl in (vdd, 0.0):
+                forward, backward = vtc.butterfly(side_models(models, "left"), side_models(models, "right"),
+                                                  vdd=vdd, vbl=vbl, dibl=(model == "dibl"))
+                value = float(snm.lobes(forward, backward).snm * 1e3)
+                worst = value if worst is None else min(worst, value)
+        except (vtc.VtcError, snm.SnmError) as error:
+            found[model] = (None, f"equations: {error}")
+            continue
+        found[model] = (worst, None)
     return found
 
 
-def side_models(models, side, model):
-    """Pick the models of one inverter side"""
-    return {role: models[name][model] for role, name in SIDES[side].items()}
+def side_models(models, side):
+    """Pick the channel and junction models of one inverter side by role"""
+    return {role: models[name] for role, name in SIDES[side].items()}
 
 
 def fit_models(devices, corner, vdds, folder, kit="sky130"):
-    """Fit the device models of one corner at every supply, from one ngspice run"""
+    """Fit the device models of one corner at every supply, from one ngspice run
+
+    A device whose fit fails at a supply stands as its DeviceError (see equation).
+    """
     from crave import device
 
     return device.fit_supplies(devices, corner=corner.process, temp=corner.temp, supplies=tuple(vdds),
-                               folder=folder, kit=kit)
+                               folder=folder, kit=kit, strict=False)
 
 
 @dataclass
@@ -197,6 +242,7 @@ class Study:
     models: dict
     equation_seconds: float
     simulation_seconds: float
+    corners: list = field(default_factory=list)
 
     def at(self, vdd):
         return [point for point in self.points if abs(point.vdd - vdd) < 1e-9]
@@ -209,18 +255,24 @@ def run(corners, vdds, sizes=None, netlist=NETLIST, out=None, workers=None, kit=
     ensure_built()
     cell = rewrite(netlist, sizes or {}, out / "crave8t.spice")
     devices = read_devices(cell)
-    workers = workers or max(1, min(4, os.cpu_count() or 1))
+    workers = workers or max(1, min(3, os.cpu_count() or 1))
     say(f"crave size: {len(corners)} corners, {len(vdds)} supplies, {workers} workers, cell {cell}")
 
-    # Fit the devices and solve the equations
+    # Fit the devices, one ngspice run a corner, and solve the equations, going on past a point that fails
     started = time.monotonic()
     models = {}
     equations = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(corner, pool.submit(fit_models, devices, corner, vdds, out / "fits", kit)) for corner in corners]
+        for corner, future in futures:
+            models[corner.name] = future.result()
+            say(f"  fitted devices at {corner.name} ({corner.process}, {corner.temp:g} C)")
     for corner in corners:
-        say(f"  fitting devices at {corner.name} ({corner.process}, {corner.temp:g} C)")
-        models[corner.name] = fit_models(devices, corner, vdds, out / "fits", kit)
         for vdd in vdds:
             equations[corner.name, vdd] = equation(models[corner.name][vdd], vdd)
+            for model, (_, reason) in equations[corner.name, vdd].items():
+                if reason:
+                    say(f"  no {model} figure at {corner.name}, {vdd:.3f} V: {reason}")
     equation_seconds = time.monotonic() - started
 
     # Simulate the hold bench, one run folder a worker
@@ -234,52 +286,98 @@ def run(corners, vdds, sizes=None, netlist=NETLIST, out=None, workers=None, kit=
             say(f"  simulated {index} of {len(jobs)}: {job[0].name} at {job[1]:.3f} V")
     simulation_seconds = time.monotonic() - started
 
-    points = [Point(corner.name, vdd, equations[corner.name, vdd]["paper"], equations[corner.name, vdd]["dibl"],
-                    *simulated[corner.name, vdd])
-              for corner in corners for vdd in vdds]
+    # Collect the points with the reasons for missing figures
+    points = []
+    for corner in corners:
+        for vdd in vdds:
+            found = equations[corner.name, vdd]
+            figure, folder, reason = simulated[corner.name, vdd]
+            reasons = {model: found[model][1] for model in MODELS if found[model][1]}
+            if reason:
+                reasons["simulated"] = reason
+                say(f"  no hold bench figure at {corner.name}, {vdd:.3f} V: {reason}")
+            points.append(Point(corner.name, vdd, found["paper"][0], found["dibl"][0], figure, folder, reasons))
+    for point in points:
+        if point.holds is False:
+            say(f"  the hold bench holds no state at {point.corner}, {point.vdd:.3f} V "
+                f"(SNM {point.simulated:.2f} mV, monostable)")
     say(f"crave size: equations took {equation_seconds:.1f} s, simulations {simulation_seconds:.1f} s")
-    return Study(points, models, equation_seconds, simulation_seconds)
+    return Study(points, models, equation_seconds, simulation_seconds, list(corners))
 
 
 def worst(points):
-    """Return the point with the smallest simulated SNM"""
-    if not points:
-        raise SizingError("no points to pick the worst from")
-    return min(points, key=lambda point: point.simulated)
+    """Return the point with the smallest simulated SNM, among those with a simulated figure"""
+    chosen = [point for point in points if point.simulated is not None]
+    if not chosen:
+        raise SizingError("no points with a simulated SNM to pick the worst from")
+    return min(chosen, key=lambda point: point.simulated)
 
 
 def misses(points, limit=AGREEMENT_MV):
     """Return (model, point, miss) for each point where a model misses the simulation"""
     return [(model, point, point.miss(model)) for point in points for model in MODELS
-            if abs(point.miss(model)) > limit]
+            if point.miss(model) is not None and abs(point.miss(model)) > limit]
+
+
+def unfitted(points):
+    """Return (model, point, reason) for each point where a model has no comparison"""
+    return [(model, point, point.reason(model)) for point in points for model in MODELS if point.reason(model)]
+
+
+def shown(value, format="8.1f", empty="-"):
+    """Format a figure that may be missing"""
+    width = re.match(r"[^\d.]*(\d*)", format).group(1) or "0"
+    return f"{value:{format}}" if value is not None else f"{empty:>{width}}"
+
+
+def note(point):
+    """Return the short note of a point: no hold, no figure or nothing"""
+    notes = []
+    if point.holds is False:
+        notes.append("no hold")
+    if any(point.reason(model) for model in MODELS):
+        notes.append("no figure, see below")
+    return ", ".join(notes)
 
 
 def table(points):
-    """Format the table as text"""
+    """Format the table as text, with the reasons for missing figures below it"""
     lines = [f"{'corner':8s} {'VDD (V)':>7s} {'paper':>8s} {'DIBL':>8s} {'sim':>8s} {'paper-sim':>9s} {'DIBL-sim':>9s}"]
     for point in points:
-        lines.append(f"{point.corner:8s} {point.vdd:7.3f} {point.paper:8.1f} {point.dibl:8.1f} {point.simulated:8.1f}"
-                     f" {point.miss('paper'):9.1f} {point.miss('dibl'):9.1f}")
+        lines.append(f"{point.corner:8s} {point.vdd:7.3f} {shown(point.paper)} {shown(point.dibl)}"
+                     f" {shown(point.simulated)} {shown(point.miss('paper'), '9.1f')}"
+                     f" {shown(point.miss('dibl'), '9.1f')}  {note(point)}".rstrip())
+    for model, point, reason in unfitted(points):
+        lines.append(f"no {model} comparison at {point.corner}, {point.vdd:.3f} V: {reason}")
     return "\n".join(lines)
 
 
 def write_csv(points, path):
-    """Write the table as CSV, SNM in mV"""
+    """Write the table as CSV, SNM in mV, a missing figure left empty with its reason in note"""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "vdd_v", "paper_mv", "dibl_mv", "simulated_mv", "paper_miss_mv", "dibl_miss_mv"])
+        writer.writerow(["corner", "vdd_v", "paper_mv", "dibl_mv", "simulated_mv", "paper_miss_mv", "dibl_miss_mv",
+                         "holds", "note"])
         for point in points:
-            writer.writerow([point.corner, f"{point.vdd:.3f}", f"{point.paper:.2f}", f"{point.dibl:.2f}",
-                             f"{point.simulated:.2f}", f"{point.miss('paper'):.2f}", f"{point.miss('dibl'):.2f}"])
+            reasons = "; ".join(f"{model}: {point.reason(model)}" for model in MODELS if point.reason(model))
+            writer.writerow([point.corner, f"{point.vdd:.3f}"]
+                            + [shown(value, ".2f", "").strip()
+                               for value in (point.paper, point.dibl, point.simulated, point.miss("paper"),
+                                             point.miss("dibl"))]
+                            + [{True: "yes", False: "no", None: ""}[point.holds], reasons])
     return Path(path)
 
 
 def pending_rows(points, limit=AGREEMENT_MV):
-    """Format the misses as rows of signoff/pending"""
-    return [f"crave:agreement:{model}/{point.corner}/{point.vdd:.2f}".ljust(40)
-            + f"{'paper model' if model == 'paper' else 'model with DIBL'} {point.miss(model):+.1f} mV"
-              f" from the simulated {point.simulated:.1f} mV, beyond {limit:g} mV"
+    """Format the misses and the points without a comparison as rows of signoff/pending"""
+    rows = [f"crave:agreement:{model}/{point.corner}/{point.vdd:.2f}".ljust(40)
+            + f"{LABELS[model]} {point.miss(model):+.1f} mV from the simulated {max(point.simulated, 0.0):.1f} mV,"
+              f" beyond {limit:g} mV"
             for model, point, _ in misses(points, limit)]
+    rows += [f"crave:agreement:{model}/{point.corner}/{point.vdd:.2f}".ljust(40)
+             + f"{LABELS[model]} has no comparison, {reason}"
+             for model, point, reason in unfitted(points)]
+    return rows
 
 
 def plot_supply(points, path):
@@ -293,10 +391,15 @@ def plot_supply(points, path):
     for index, corner in enumerate(dict.fromkeys(point.corner for point in points)):
         chosen = [point for point in points if point.corner == corner]
         vdds = [point.vdd for point in chosen]
-        colour = f"C{index}"
-        axes.plot(vdds, [point.simulated for point in chosen], "-o", color=colour, label=f"{corner} simulated")
-        axes.plot(vdds, [point.paper for point in chosen], "--", color=colour, label=f"{corner} paper model")
-        axes.plot(vdds, [point.dibl for point in chosen], ":", color=colour, label=f"{corner} with DIBL")
+        colour = pyplot.cm.tab20(index % 20)
+
+        # Leave a gap where a figure is missing
+        def values(name):
+            return [np.nan if getattr(point, name) is None else getattr(point, name) for point in chosen]
+
+        axes.plot(vdds, values("simulated"), "-o", color=colour, label=f"{corner} simulated")
+        axes.plot(vdds, values("paper"), "--", color=colour, label=f"{corner} paper model")
+        axes.plot(vdds, values("dibl"), ":", color=colour, label=f"{corner} with DIBL")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("hold SNM (mV)")
     axes.set_title("crave8t hold SNM, worse of the two write-bitline levels")
@@ -318,11 +421,16 @@ def plot_butterfly(point, models, path):
 
     from crave import vtc
 
+    # Draw the curves that this point has
+    curves = []
+    if point.simulated is not None:
+        curves.append(((snm.read_vtc(point.folder / "forward_vdd.txt"),
+                        snm.read_vtc(point.folder / "backward_vdd.txt")), "-", "simulated"))
+    if point.dibl is not None:
+        curves.append((vtc.butterfly(side_models(models, "left"), side_models(models, "right"),
+                                     vdd=point.vdd, vbl=point.vdd, dibl=True), "--", "with DIBL"))
     figure, axes = pyplot.subplots(figsize=(4.5, 4.5))
-    simulated = (snm.read_vtc(point.folder / "forward_vdd.txt"), snm.read_vtc(point.folder / "backward_vdd.txt"))
-    forward, backward = vtc.butterfly(side_models(models, "left", "dibl"), side_models(models, "right", "dibl"),
-                                      vdd=point.vdd, vbl=point.vdd, dibl=True)
-    for (first, second), style, label in ((simulated, "-", "simulated"), ((forward, backward), "--", "with DIBL")):
+    for (first, second), style, label in curves:
         axes.plot(first[0], first[1], style, color="C0", label=f"{label}, QB against Q")
         axes.plot(second[1], second[0], style, color="C1", label=f"{label}, Q against QB")
         for square in snm.squares(first, second).values():
@@ -351,9 +459,12 @@ def write_report(study, path, command, commit, retention):
         "This report was written by ``make study``, which runs crave size. It gives the hold SNM of crave8t from the"
         " paper's sub-threshold model, from crave's model with DIBL, and from the hold bench on the schematic,"
         " nominal with no mismatch, each the worse of the two write-bitline levels. The devices are fitted at each"
-        " supply from one ngspice run per corner. Each inverter's balance includes its access device, whose leakage"
-        " the paper's two-device closed form leaves out, so crave brackets the input with the paper's forms and"
-        " finishes with Newton steps.",
+        " supply from one ngspice run per corner. crave reads each device's channel current at its source and its"
+        " drain junction current at its body, so the fit sees the channel alone. Each inverter's balance includes"
+        " its access device, whose leakage the paper's two-device closed form leaves out, and the three junctions"
+        " on its output node (the pull-up's drain to the n-well, the pull-down's drain and the access device's"
+        " diffusion to the substrate). Both models carry the same access device and junctions. The balance then has"
+        " no closed form, so crave brackets the input with the paper's forms and finishes with Newton steps.",
         "",
         "The plots of SNM against supply and of the butterflies with their largest squares are written to"
         " build/study and are not committed.",
@@ -361,8 +472,28 @@ def write_report(study, path, command, commit, retention):
         f"It was made on commit {commit} with ``{command}``. Equations took {study.equation_seconds:.0f} s and"
         f" simulations {study.simulation_seconds:.0f} s.",
         "",
+        "Corners",
+        "-------",
+        "",
+        "The process names run at 27 C. The other names are the locked corners of the specification, each at its"
+        " own temperature.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Process",
+        "     - Temperature (C)",
+    ]
+    for corner in study.corners:
+        lines += [f"   * - {corner.name}", f"     - {corner.process}", f"     - {corner.temp:g}"]
+    lines += [
+        "",
         "Results",
         "-------",
+        "",
+        "A dash marks a figure that could not be made, for the reason given under Agreement. A point where the"
+        " hold bench finds no second stable state is marked no hold, and its misses count the SNM as 0 mV.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -374,36 +505,63 @@ def write_report(study, path, command, commit, retention):
         "     - Simulated (mV)",
         "     - Paper minus simulated (mV)",
         "     - DIBL minus simulated (mV)",
+        "     - Note",
     ]
     for point in points:
-        lines += [f"   * - {point.corner}", f"     - {point.vdd:.2f}", f"     - {point.paper:.1f}",
-                  f"     - {point.dibl:.1f}", f"     - {point.simulated:.1f}", f"     - {point.miss('paper'):+.1f}",
-                  f"     - {point.miss('dibl'):+.1f}"]
-    at = [point for point in points if abs(point.vdd - retention) < 1e-9]
-    worst_point = worst(at)
+        lines += [f"   * - {point.corner}", f"     - {point.vdd:.2f}"]
+        lines += [f"     - {shown(value, '.1f')}" for value in (point.paper, point.dibl, point.simulated)]
+        lines += [f"     - {shown(point.miss(model), '+.1f')}" for model in MODELS]
+        lines += [f"     - {note(point) or ' '}".rstrip()]
+    at = [point for point in points if abs(point.vdd - retention) < 1e-9 and point.simulated is not None]
+    lines.append("")
+    if at:
+        worst_point = worst(at)
+        lines.append(f"At the retention supply of {retention:.2f} V the worst corner is {worst_point.corner}, where the"
+                     f" hold bench gives {worst_point.simulated:.1f} mV.")
+    else:
+        lines.append(f"No corner has a simulated figure at the retention supply of {retention:.2f} V.")
+
+    # Write the agreement and the listed points
     found = misses(points)
+    missing = unfitted(points)
+    rows = pending_rows(points)
+    compared = 2 * len(points) - len(missing)
     lines += [
-        "",
-        f"At the retention supply of {retention:.2f} V the worst corner is {worst_point.corner}, where the hold bench"
-        f" gives {worst_point.simulated:.1f} mV.",
         "",
         "Agreement",
         "---------",
         "",
         f"The equations aim at {AGREEMENT_MV:g} mV of the simulation. "
-        + (f"{len(found)} of {2 * len(points)} model points miss by more, each listed in signoff/pending as"
-           " crave:agreement:MODEL/CORNER/VDD." if found else
-           f"None of the {2 * len(points)} model points misses by more, so signoff/pending lists no agreement row."),
+        + (f"{len(found)} of {compared} compared model points miss by more." if found else
+           f"None of the {compared} compared model points misses by more.")
+        + (f" {len(missing)} model points have no comparison." if missing else
+           " Every model point has a comparison."),
         "",
     ]
+    if rows:
+        lines += ["Each of these points is a row for signoff/pending, as crave size writes it to agreement.txt.", "",
+                  "::", ""] + [f"   {row}" for row in rows] + [""]
+    else:
+        lines += ["crave size lists no point for signoff/pending.", ""]
     for corner in corners:
         chosen = [point for point in points if point.corner == corner]
         for model in MODELS:
-            worst_miss = max(chosen, key=lambda point: abs(point.miss(model)))
-            lines.append(f"- {corner}, {'paper model' if model == 'paper' else 'model with DIBL'}: largest miss"
-                         f" {worst_miss.miss(model):+.1f} mV at {worst_miss.vdd:.2f} V.")
+            compared_points = [point for point in chosen if point.miss(model) is not None]
+            if not compared_points:
+                lines.append(f"- {corner}, {LABELS[model]}: no point compared.")
+                continue
+            worst_miss = max(compared_points, key=lambda point: abs(point.miss(model)))
+            lines.append(f"- {corner}, {LABELS[model]}: largest miss {worst_miss.miss(model):+.1f} mV at"
+                         f" {worst_miss.vdd:.2f} V.")
+    monostable = [point for point in points if point.holds is False]
+    lines += ["", "Points without a hold", "---------------------", ""]
+    if monostable:
+        lines += ["At these points the hold bench finds one stable state only, so the cell holds no data."]
+        lines += [""] + [f"- {point.corner} at {point.vdd:.2f} V, signed SNM {point.simulated:.2f} mV."
+                         for point in monostable]
+    else:
+        lines.append("The hold bench finds two stable states at every point of the table.")
     lines += ["", "What was not run", "----------------", "",
-              "The table is nominal. Mismatch, the extracted layout and the corners' own temperatures are not in it,"
-              " except where a locked corner name was asked for.", ""]
+              "The table is nominal. Mismatch and the extracted layout are not in it.", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)

@@ -7,13 +7,14 @@ from types import SimpleNamespace
 import numpy as np
 import sympy
 
-from crave.device import Model
+from crave.device import Junction, Model
 
 ROLES = ("pull_up", "pull_down", "access")
 ITERATIONS = 30
 TOLERANCE = 1e-12
 RAIL = 1e-9
 STEP = 1e-3
+SPACING = 1e-12
 
 
 class VtcError(ValueError):
@@ -26,35 +27,45 @@ def equations(dibl):
 
     The output node meets the pull-up (pfet from VDD, gate at the input), the pull-down
     (nfet to VSS, gate at the input) and the access device (nfet to the bitline, gate at
-    the word line). The input appears only in the gate exponents, so sympy splits the
+    the word line). It also carries three junctions: the pull-up's drain to its n-well at
+    VDD, and the pull-down's drain and the access device's node-side diffusion to the
+    substrate at VSS. The input appears only in the gate exponents, so sympy splits the
     balance into
 
         P exp(-vin / (n_up V_T)) + C = N exp(vin / (n_down V_T))
 
-    with P, N and C functions of the output alone, C being the access current into the
-    node. sympy.solve gives the input in closed form whenever one of the three terms is
-    dropped: P against N is the paper's hold VTC, C against N its read VTC with the output
-    low. With all three terms and unequal slope factors sympy.solve raises
+    with P, N and C functions of the output alone, C being the access and junction
+    currents into the node. sympy.solve gives the input in closed form whenever one of
+    the three terms is dropped: P against N is the paper's hold VTC, C against N its read
+    VTC with the output low. With all three terms and unequal slope factors sympy.solve raises
     NotImplementedError (two generators), and no closed form exists, so the two-device
     solutions serve as a bracket for the full one (see inverter_input).
     """
     vin, vout, vdd, vbl, wl = sympy.symbols("vin vout vdd vbl wl", real=True)
     vt = sympy.Symbol("vt", positive=True)
     parameters = {}
+    diodes = {}
     for role in ROLES:
         i0, n = sympy.symbols(f"i0_{role} n_{role}", positive=True)
         eta = sympy.Symbol(f"eta_{role}", real=True) if dibl else sympy.Integer(0)
         parameters[role] = (i0, n, eta)
+        diodes[role] = (sympy.Symbol(f"is_{role}", nonnegative=True), sympy.Symbol(f"nj_{role}", positive=True),
+                        sympy.Symbol(f"g_{role}", nonnegative=True))
 
     def current(role, vgs, vds):
         i0, n, eta = parameters[role]
         return i0 * sympy.exp((vgs + eta * vds) / (n * vt)) * (1 - sympy.exp(-vds / vt))
 
-    # Write the three device currents, signed into the output node
+    def junction(role, reverse):
+        saturation, emission, conductance = diodes[role]
+        return saturation * (1 - sympy.exp(-reverse / (emission * vt))) + conductance * reverse
+
+    # Write the device and junction currents, signed into the output node
     pull_up = current("pull_up", vdd - vin, vdd - vout)
     pull_down = current("pull_down", vin, vout)
     access_above = current("access", wl - vout, vbl - vout)
     access_below = -current("access", wl - vbl, vout - vbl)
+    junctions = junction("pull_up", vdd - vout) - junction("pull_down", vout) - junction("access", vout)
 
     # Split the input out of the gate exponents
     rate_up = 1 / (parameters["pull_up"][1] * vt)
@@ -65,8 +76,8 @@ def equations(dibl):
         raise VtcError("the pull-up current does not split as P exp(-vin / (n V_T))")
     if sympy.simplify(pull_down - sink * sympy.exp(rate_down * vin)) != 0:
         raise VtcError("the pull-down current does not split as N exp(vin / (n V_T))")
-    if sympy.diff(access_above, vin) != 0 or sympy.diff(access_below, vin) != 0:
-        raise VtcError("the access current depends on the input")
+    if any(sympy.diff(term, vin) != 0 for term in (access_above, access_below, junctions)):
+        raise VtcError("the access or junction current depends on the input")
 
     # Solve each two-device balance for the input
     x = sympy.Symbol("x", real=True)
@@ -81,10 +92,13 @@ def equations(dibl):
 
     # Turn everything into numpy functions
     device = [symbol for role in ROLES for symbol in parameters[role] if symbol.free_symbols]
+    diode = [symbol for role in ROLES for symbol in diodes[role]]
     nodes = [vout, vdd, vbl, wl, vt]
     numeric = functools.partial(sympy.lambdify, modules="numpy")
     return SimpleNamespace(
-        symbols=SimpleNamespace(vin=vin, vout=vout, vdd=vdd, vbl=vbl, wl=wl, vt=vt, parameters=parameters),
+        symbols=SimpleNamespace(vin=vin, vout=vout, vdd=vdd, vbl=vbl, wl=wl, vt=vt, parameters=parameters,
+                                diodes=diodes),
+        junctions=numeric(nodes + diode, junctions),
         hold=sympy.simplify(pair.subs({up: source, down: sink, rise: rate_up, fall: rate_down})),
         read=sympy.simplify(raised.subs({leak: access_above, down: sink, fall: rate_down})),
         source=numeric(nodes + device, source),
@@ -108,7 +122,7 @@ def one_root(equation, x):
 
 
 def pick(model, dibl, role="device"):
-    """Return the Model of a role, from a Model or from a {'paper', 'dibl'} mapping"""
+    """Return the Model of a role, from a Model or from a {'paper', 'dibl', 'junction'} mapping"""
     if isinstance(model, Mapping):
         key = "dibl" if dibl else "paper"
         if key not in model:
@@ -121,8 +135,24 @@ def pick(model, dibl, role="device"):
     return model
 
 
+def pick_junction(model, channel, role="device"):
+    """Return the Junction of a role from a mapping that holds one, else None"""
+    if not isinstance(model, Mapping) or "junction" not in model:
+        return None
+    junction = model["junction"]
+    if not isinstance(junction, Junction):
+        raise VtcError(f"{role}: expected a device.Junction, got {type(junction).__name__}")
+    if (junction.kind, junction.temp) != (channel.kind, channel.temp):
+        raise VtcError(f"{role}: the junction is a {junction.kind} at {junction.temp:g} C, the channel a "
+                       f"{channel.kind} at {channel.temp:g} C")
+    return junction
+
+
 def arguments(pull_up, pull_down, access, dibl):
-    """Return the models of one inverter and the device arguments of the numpy functions"""
+    """Return the models of one inverter and the device and junction arguments of the numpy functions
+
+    A role given as a bare Model, or a missing access device, has no junction.
+    """
     models = [pick(model, dibl, role) for model, role in zip((pull_up, pull_down), ROLES)]
     models.append(None if access is None else pick(access, dibl, "access"))
     kinds = tuple(model.kind for model in models if model)
@@ -136,7 +166,15 @@ def arguments(pull_up, pull_down, access, dibl):
     for model in models:
         i0, n, eta = (model.i0, model.n, model.eta) if model else (1.0, 1.0, 0.0)
         values += [i0, n, eta] if dibl else [i0, n]
-    return models, values
+
+    # Stand in an empty junction where none is given
+    junctions = []
+    diodes = []
+    for given, model, role in zip((pull_up, pull_down, access), models, ROLES):
+        junction = None if model is None else pick_junction(given, model, role)
+        junctions.append(junction)
+        diodes += [junction.saturation, junction.emission, junction.conductance] if junction else [0.0, 1.0, 0.0]
+    return models, values, junctions, diodes
 
 
 def check_levels(vdd, vbl, wl):
@@ -152,9 +190,10 @@ def check_levels(vdd, vbl, wl):
 def balance(pull_up, pull_down, access, vdd, vbl, wl, vin, vout, dibl):
     """Return the net current in A into the output node at (vin, vout)
 
-    Written from Model.current apart from the sympy derivation, so that it checks it.
+    Written from Model.current and Junction.current apart from the sympy derivation, so
+    that it checks it.
     """
-    (up, down, gate), _ = arguments(pull_up, pull_down, access, dibl)
+    (up, down, gate), _, junctions, _ = arguments(pull_up, pull_down, access, dibl)
     check_levels(vdd, vbl, wl)
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -163,6 +202,11 @@ def balance(pull_up, pull_down, access, vdd, vbl, wl, vin, vout, dibl):
     if gate is not None:
         leak = np.where(above, gate.current(wl - vout, np.maximum(vbl - vout, 0)),
                         -gate.current(wl - vbl, np.maximum(vout - vbl, 0)))
+
+    # Add the junctions, the pull-up's into the node and the others out of it
+    for junction, reverse, sense in zip(junctions, (vdd - vout, vout, vout), (1, -1, -1)):
+        if junction is not None:
+            leak = leak + sense * junction.current(reverse)
     return up.current(vdd - vin, vdd - vout) + leak - down.current(vin, vout)
 
 
@@ -177,7 +221,7 @@ def inverter_input(pull_up, pull_down, access, vdd, vbl, wl, vout, dibl):
     move monotonically onto the root. access may be None, which gives the paper's hold
     equation alone.
     """
-    models, values = arguments(pull_up, pull_down, access, dibl)
+    models, values, _, diodes = arguments(pull_up, pull_down, access, dibl)
     check_levels(vdd, vbl, wl)
     vout = np.asarray(vout, dtype=float)
     if not np.all(np.isfinite(vout)) or np.any(vout <= 0) or np.any(vout >= vdd):
@@ -189,9 +233,9 @@ def inverter_input(pull_up, pull_down, access, vdd, vbl, wl, vout, dibl):
     nodes = (vout, vdd, vbl, wl, vt)
     up = form.source(*nodes, *values) * np.ones_like(vout)
     down = form.sink(*nodes, *values) * np.ones_like(vout)
-    leak = np.zeros_like(vout)
+    leak = form.junctions(*nodes, *diodes) * np.ones_like(vout)
     if models[2] is not None:
-        leak = np.where(vbl >= vout, form.access_above(*nodes, *values), form.access_below(*nodes, *values))
+        leak = leak + np.where(vbl >= vout, form.access_above(*nodes, *values), form.access_below(*nodes, *values))
     gain = np.maximum(leak, 0.0)
     loss = np.maximum(-leak, 0.0)
     rise = 1 / (models[0].n * vt)
@@ -236,6 +280,9 @@ def transfer(models, vdd, vbl, wl, dibl, sweep):
     edge = np.geomspace(RAIL, vdd / 2, 400)
     outputs = np.unique(np.concatenate([edge, np.linspace(0, vdd, 8001)[1:-1], vdd - edge]))
     outputs = outputs[(outputs > 0) & (outputs < vdd)]
+
+    # Drop samples that differ from their neighbour only by rounding, such as 0.25 V / 1000 from both grids
+    outputs = outputs[np.concatenate([[True], np.diff(outputs) > SPACING])]
     inputs = inverter_input(*models, vdd, vbl, wl, outputs, dibl)
 
     # Resample onto the input grid, which the monotonic curve allows

@@ -90,6 +90,49 @@ def test_paper_hold_without_access_is_the_pair_solution():
     assert vtc.inverter_input(up, down, None, VDD, VDD, 0.0, outputs, False) == pytest.approx(written, abs=1e-9)
 
 
+def test_junctions_move_the_input_the_right_way(report):
+    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
+    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+    outputs = np.array([0.1, 0.2, 0.3])
+    bare = vtc.inverter_input(up, down, None, VDD, VDD, 0.0, outputs, False)
+
+    # Put a 1e-13 A junction on one device at a time
+    shifts = {}
+    for role in ("pull_up", "pull_down"):
+        models = {"pull_up": up, "pull_down": down}
+        model = models[role]
+        models[role] = {"paper": model, "junction": device.Junction(model.kind, model.w, model.l, 1e-13, 1.3,
+                                                                      0.0, 27.0)}
+        found = vtc.inverter_input(models["pull_up"], models["pull_down"], None, VDD, VDD, 0.0, outputs, False)
+        assert np.max(np.abs(vtc.balance(models["pull_up"], models["pull_down"], None, VDD, VDD, 0.0, found,
+                                         outputs, False))) < 1e-22
+        shifts[role] = found - bare
+
+    # Take the shift by hand from the balance linearised at the bare root, J / ((a + b) I)
+    current = up.current(VDD - bare, VDD - outputs)
+    rates = 1 / (up.n * up.vt) + 1 / (down.n * down.vt)
+    hand = {"pull_up": 1e-13 * -np.expm1(-(VDD - outputs) / (1.3 * up.vt)) / (rates * current),
+            "pull_down": -1e-13 * -np.expm1(-outputs / (1.3 * up.vt)) / (rates * current)}
+    report(f"input shift by a junction on the pull-up {shifts['pull_up'] * 1e3} mV (hand "
+           f"{hand['pull_up'] * 1e3} mV), on the pull-down {shifts['pull_down'] * 1e3} mV (hand "
+           f"{hand['pull_down'] * 1e3} mV)")
+
+    # Expect a pull-up junction to feed the node, so the input must rise to hold the output
+    for role in shifts:
+        assert shifts[role] == pytest.approx(hand[role], rel=0.05)
+    assert np.all(shifts["pull_up"] > 0) and np.all(shifts["pull_down"] < 0)
+
+
+def test_butterfly_at_a_quarter_volt():
+    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
+    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+    access = device.Model("nfet", 1.5, 0.3, 7.7e-14, 1.45, 0.0, 27.0)
+
+    # Survive the output sample that both grids hold at 0.25 V / 1000, once a failure
+    forward, backward = vtc.butterfly((up, down, access), (up, down, access), 0.25, 0.25, False)
+    assert np.all(np.diff(forward[1]) <= 0) and snm.lobes(forward, backward).snm > 0
+
+
 def test_butterfly_of_a_symmetric_cell(device_sweeps, report):
     left, right = sides(device_sweeps("tt", 27))
     forward, backward = vtc.butterfly(left, right, VDD, VDD, False)

@@ -61,7 +61,7 @@ The CI script .ci/run installs what it needs and then calls `make check`, so it 
 
 ## Retention sizing
 
-`crave size` fits the sub-threshold drain-current model of each device (I0 and n, and DIBL as crave's extension) from ngspice sweeps of its exact W and L, solves each inverter's current balance for the butterfly, and takes the SNM with the Seevinck rotation. It runs the hold bench at the same points on the schematic and prints both side by side, with their differences and the SNM at your retention supply. It reports its progress and the time spent on the equations and on the simulations.
+`crave size` fits the sub-threshold channel-current model of each device (I0 and n, and DIBL as crave's extension) and its drain junction from ngspice sweeps of its exact W and L, solves each inverter's current balance for the butterfly, and takes the SNM with the Seevinck rotation. It runs the hold bench at the same points on the schematic and prints both side by side, with their differences and the SNM at your retention supply. It reports its progress and the time spent on the equations and on the simulations.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -70,11 +70,16 @@ The CI script .ci/run installs what it needs and then calls `make check`, so it 
 | `--temp` | 27 | temperature in C for process names |
 | `--supplies` | 0.3:0.6:0.05 | supply range START:STOP:STEP in V |
 | `--pull-up`, `--pull-down`, `--access`, `--read` | the schematic's | W/L in um of MPL and MPR, MNL and MNR, MAL and MAR, MRG and MRA |
+| `--workers` | 3 | parallel ngspice runs |
 | `--out` | build/size | folder for the CSV table, the plots and the list of misses |
 
-For example, `crave size --corners sf_cold,fs_hot --access 1.8/0.3` sizes the access devices up at the two skewed corners. crave rewrites W and L of the named devices in a copy of the xschem netlist, so the schematic stays the one source of the topology. A point where a model misses the simulation by more than 15 mV is written to agreement.txt in the form of a signoff/pending row. `make study` runs the full table and writes doc/reports/retention_sizing.rst.
+For example, `crave size --corners sf_cold,fs_hot --access 1.8/0.3` sizes the access devices up at the two skewed corners. crave rewrites W and L of the named devices in a copy of the xschem netlist, so the schematic stays the one source of the topology. A point where a model misses the simulation by more than 15 mV is written to agreement.txt in the form of a signoff/pending row. `make study` runs the table at tt, ss, ff, sf and fs at 27 C and at the other six locked corners (ss_cold, ff_hot, sf_cold, sf_hot, fs_cold and fs_hot, each at its own temperature) from 0.3 V to 0.6 V, and writes doc/reports/retention_sizing.rst.
 
-The paper's closed-form VTC covers the pull-up and the pull-down. crave adds the access device's leakage, for which the balance has no closed form, so it brackets the input with the paper's forms and finishes with Newton steps.
+crave reads each device's channel current at its source and its drain junction current at its body, and never the drain current, which carries both. At the cold corners the drain junction carries mostly the 1e-15 S gmin that ngspice puts across every junction, which is as large as the whole channel of a long pull-up at sf_cold. At the hot corners the kit's diode adds a few tenths of a picoampere, as much as the channel of an off nfet at fs_hot. crave fits the junction as a diode and a conductance, and the channel fit meets no floor, even for a long pull-up at sf_cold.
+
+The paper's closed-form VTC covers the pull-up and the pull-down. crave adds the access device's leakage and the three junctions on each output node (the pull-up's drain to the n-well at VDD, and the pull-down's drain and the access device's diffusion to the substrate), because the hold bench carries them too. Both models carry these terms, and the balance then has no closed form, so crave brackets the input with the paper's forms and finishes with Newton steps.
+
+Where a device's fit or the equations fail at one corner and supply, crave prints why, naming the device, the corner and the supply, and goes on with the other points. The table shows a dash for the missing figure with the reason below it, the CSV gives the reason in its note column, and agreement.txt and the report list the point as a row crave:agreement:MODEL/CORNER/VDD. A point where the hold bench finds only one stable state is marked no hold, because the cell keeps no data there. Its misses count the SNM as 0 mV, so the equations agree with it when they find no second state either.
 
 ## Yield
 
