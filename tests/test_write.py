@@ -72,12 +72,7 @@ def waveform(path):
 
 @pytest.fixture(scope="module")
 def deck(built):
-    """Build the write bench, which the benches target may not list yet"""
-    print("\n  building: make build/benches/write.spice", flush=True)
-    done = subprocess.run(["make", "-C", str(built), "build/benches/write.spice"],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"make build/benches/write.spice failed:\n{done.stdout}{done.stderr}")
+    """Return the write bench that make benches built"""
     return built / "build/benches/write.spice"
 
 
