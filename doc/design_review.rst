@@ -57,7 +57,7 @@ Findings of the first review
      - blocker
      - CI runs a 16x2 slice over 8 cycles, crave's Monte Carlo puts many instances in one deck, and the stage times are measured on two cores.
      - ``taskset -c 0,1 make check`` timed by stage in doc/reports/ci_budget.rst.
-     - Measured for the stages built so far in doc/reports/ci_budget.rst, about 3.5 minutes on two cores. The spec stage grows with each bench, and the trimmed array is not built yet.
+     - Measured for the stages built so far in doc/reports/ci_budget.rst, 24 minutes for the whole of .ci/run on two cores, 15 of them in the spec stage. The spec stage grows with each bench, and the trimmed array is not built yet.
    * - R8
      - A 16-sample mean minus 3 sigma has a standard error of 0.6 sigma, and every layout edit redraws the samples.
      - major
