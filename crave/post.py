@@ -15,8 +15,8 @@ LOWEST_MV = 20
 HIGHEST_MV = 600
 COARSE_MV = 20
 FINE_MV = 5
-SWEEP_TOP = 1e-3
-CURVE = re.compile(r"^forward_(vdd|vss)_(\d+)\.txt$")
+SUPPLY_TOLERANCE = 1e-3
+CURVE = re.compile(r"^(forward|backward)_(vdd|vss)_(\d+)\.txt$")
 
 
 class PostError(ValueError):
@@ -47,13 +47,14 @@ def hold(folder):
 def signed_series(folder, level):
     """Return (supply in V, signed SNM of the smaller lobe in V) of one bitline level, by supply
 
-    Every coarse supply of the grid must be there, each with both curves swept up to its supply.
+    Every coarse supply of the grid must be there, and every supply that has one curve needs
+    the other, each swept up to its supply.
     """
     folder = Path(folder)
     if not folder.is_dir():
         raise PostError(f"run folder {folder} not found")
-    supplies = sorted(int(match.group(2)) for match in map(CURVE.match, (path.name for path in folder.iterdir()))
-                      if match and match.group(1) == level)
+    supplies = sorted({int(match.group(3)) for match in map(CURVE.match, (path.name for path in folder.iterdir()))
+                       if match and match.group(2) == level})
     missing = [mv for mv in range(LOWEST_MV, HIGHEST_MV + 1, COARSE_MV) if mv not in supplies]
     if missing:
         raise PostError(f"bitlines at {level.upper()}: no butterfly at {', '.join(map(str, missing))} mV")
@@ -64,7 +65,7 @@ def signed_series(folder, level):
 
         # Check that both sweeps ran up to the supply named in the file
         for name, (sweep, _) in (("forward", forward), ("backward", backward)):
-            if abs(sweep[-1] - mv * 1e-3) > SWEEP_TOP:
+            if abs(sweep[-1] - mv * 1e-3) > SUPPLY_TOLERANCE:
                 raise PostError(f"bitlines at {level.upper()}: the {name} curve of {mv} mV ends at "
                                 f"{sweep[-1] * 1e3:.3f} mV")
         series.append((mv * 1e-3, snm.lobes(forward, backward).snm))

@@ -126,12 +126,14 @@ def test_worse_level_in_both_orders(nominal, tmp_path, report, vdd_from, vss_fro
 
 
 GARBLED = {
-    "missing coarse butterfly": ("forward_vss_300.txt", None),
-    "missing partner curve": ("backward_vdd_600.txt", None),
-    "garbled curve": ("forward_vdd_40.txt", " 0.0 0.04\n 0.0016 forty\n"),
-    "empty curve": ("backward_vss_20.txt", ""),
+    "missing coarse butterfly": ("forward_vss_300.txt backward_vss_300.txt", None, "no butterfly at 300 mV"),
+    "missing partner curve": ("backward_vdd_600.txt", None, "backward_vdd_600.txt not found"),
+    "missing forward curve of a refined supply": ("forward_vss_55.txt", None, "forward_vss_55.txt not found"),
+    "garbled curve": ("forward_vdd_40.txt", " 0.0 0.04\n 0.0016 forty\n", "forward_vdd_40.txt:2: cannot read"),
+    "empty curve": ("backward_vss_20.txt", "", "backward_vss_20.txt is empty"),
     "curve short of its supply": ("forward_vdd_500.txt", "".join(f" {0.004 * k:.4f} {0.5 - 0.004 * k:.4f}\n"
-                                                                  for k in range(101))),
+                                                                  for k in range(101)),
+                                  "forward curve of 500 mV ends at 400.000 mV"),
 }
 
 
@@ -139,14 +141,16 @@ GARBLED = {
 def test_bad_folder_fails(nominal, tmp_path, report, case):
     for path in nominal["tt"].glob("*ward_*.txt"):
         shutil.copy(path, tmp_path / path.name)
-    name, text = GARBLED[case]
-    if text is None:
-        (tmp_path / name).unlink()
-    else:
-        (tmp_path / name).write_text(text)
+    names, text, says = GARBLED[case]
+    for name in names.split():
+        if text is None:
+            (tmp_path / name).unlink()
+        else:
+            (tmp_path / name).write_text(text)
     code, figures, errors = run_post(tmp_path)
     report(f"{case}: exit {code}, {errors}")
     assert code != 0 and not figures and "error" in errors
+    assert says in errors
 
 
 def test_missing_folder_fails(tmp_path):
