@@ -45,7 +45,7 @@ Findings of the first review
      - major
      - Supplies from 0.02 V to 0.60 V, refined to 5 mV around the crossing, and a post script that exits non-zero when no crossing is bracketed.
      - Unit cases of the post script for a series that never crosses, crosses at either end or crosses twice, and the drv bench at tt and sf_cold.
-     - The drv bench (xschem/tb_drv.sch) sweeps from 0.02 V to 0.60 V and refines to 5 mV below the first bistable supply. ``signoff run`` prints 16 figures at each of the seven corners on the extracted cell, doc/reports/drv.rst gives them, and the row is met. tests/test_drv.py holds the unit cases of the post script (never crosses, crosses at the first or the last step, crosses twice, crossing not refined, missing and garbled files) and the transient check of the figure at tt.
+     - The drv bench (xschem/tb_drv.sch) sweeps from 0.02 V to 0.60 V and refines to 5 mV below the last coarse supply at which the cell turns bistable. ``signoff run`` prints 16 figures at each of the seven corners on the extracted cell, doc/reports/drv.rst gives them, and the row is met. tests/test_drv.py holds the unit cases of the post script (never crosses, crosses at the first or the last step, crosses twice, crossing not refined, missing and garbled files) and the transient check of the figure at tt.
    * - R6
      - At ss_cold the read stack moved RBL by 3 to 18 mV in 200 ns and a write took 57 to 193 us, so both pattern rows failed with a cycle sized for tt.
      - major
