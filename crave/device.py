@@ -61,9 +61,7 @@ class Model:
 
     def __post_init__(self):
         check_device("model", self.kind, self.w, self.l)
-        for name in ("i0", "n", "eta", "temp"):
-            if not math.isfinite(getattr(self, name)):
-                raise DeviceError(f"model {name} is not a finite number")
+        check_finite("model", self, ("i0", "n", "eta", "temp"))
         if self.i0 <= 0 or self.n <= 0:
             raise DeviceError(f"model needs a positive i0 and n, got i0 {self.i0:g} A and n {self.n:g}")
 
@@ -95,9 +93,7 @@ class Junction:
 
     def __post_init__(self):
         check_device("junction", self.kind, self.w, self.l)
-        for name in ("saturation", "emission", "conductance", "temp"):
-            if not math.isfinite(getattr(self, name)):
-                raise DeviceError(f"junction {name} is not a finite number")
+        check_finite("junction", self, ("saturation", "emission", "conductance", "temp"))
         if self.saturation < 0 or self.conductance < 0 or self.emission <= 0:
             raise DeviceError(f"junction needs a non-negative saturation current and conductance and a positive "
                               f"emission coefficient, got {self.saturation:g} A, {self.conductance:g} S, "
@@ -129,6 +125,13 @@ class Sweep:
     gate: tuple
     drain: list
     junction: tuple = None
+
+
+def check_finite(name, record, fields):
+    """Refuse a record whose named fields are not all finite numbers"""
+    for field in fields:
+        if not math.isfinite(getattr(record, field)):
+            raise DeviceError(f"{name} {field} is not a finite number")
 
 
 def check_device(name, kind, w, l):

@@ -205,7 +205,6 @@ def test_measure_cards_are_refused(report):
     assert "meas command in the .control block" in refusal(text)
 
 
-
 def test_timeout(report):
     message = refusal(deck("print v(b)"), timeout=0.05)
     report(f"timeout 0.05 s: {message}")

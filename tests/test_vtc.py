@@ -112,7 +112,7 @@ def test_junctions_move_the_input_the_right_way(report):
     current = up.current(VDD - bare, VDD - outputs)
     rates = 1 / (up.n * up.vt) + 1 / (down.n * down.vt)
     hand = {"pull_up": 1e-13 * -np.expm1(-(VDD - outputs) / (1.3 * up.vt)) / (rates * current),
-            "pull_down": -1e-13 * -np.expm1(-outputs / (1.3 * up.vt)) / (rates * current)}
+            "pull_down": -1e-13 * -np.expm1(-outputs / (1.3 * down.vt)) / (rates * current)}
     report(f"input shift by a junction on the pull-up {shifts['pull_up'] * 1e3} mV (hand "
            f"{hand['pull_up'] * 1e3} mV), on the pull-down {shifts['pull_down'] * 1e3} mV (hand "
            f"{hand['pull_down'] * 1e3} mV)")
