@@ -276,14 +276,6 @@ def measure(devices, corner="tt", temp=27, supplies=(0.4,), kit="sky130", folder
     return found
 
 
-def gmin():
-    """Return the gmin that the runner sets, in S"""
-    match = re.search(r"\bgmin=([0-9.eE+-]+)", spice.OPTIONS)
-    if not match:
-        raise DeviceError(f"no gmin in the runner's options {spice.OPTIONS!r}")
-    return float(match.group(1))
-
-
 def usable(name, label, vgs, vds, current, start, vdd):
     """Return the points of one sweep from start upwards, as V_GS, V_DS and ln I_CH"""
     swept = vgs if label == "gate" else vds

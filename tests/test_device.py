@@ -1,5 +1,7 @@
 """Sub-threshold device fit"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -9,11 +11,18 @@ VDD = 0.4
 VT = device.thermal_voltage(27)
 
 
+def gmin():
+    """Return the gmin that the runner sets, in S"""
+    match = re.search(r"\bgmin=([0-9.eE+-]+)", spice.OPTIONS)
+    assert match, f"no gmin in the runner's options {spice.OPTIONS!r}"
+    return float(match.group(1))
+
+
 def synthetic(model, vdd=VDD, junction=None):
     """Return the sweep that a device of the given model would give, with a drain junction of gmin alone"""
     voltage = np.linspace(0, vdd, int(round(vdd / device.STEP)) + 1)
     if junction is None:
-        junction = device.Junction(model.kind, model.w, model.l, 0.0, 1.0, device.gmin(), model.temp)
+        junction = device.Junction(model.kind, model.w, model.l, 0.0, 1.0, gmin(), model.temp)
     drains = [(bias * vdd, voltage, model.current(bias * vdd, voltage)) for bias in device.DRAIN_BIASES]
     return device.Sweep(model.kind, model.w, model.l, model.temp, vdd,
                         (voltage, model.current(voltage, vdd)), drains, (voltage, junction.current(voltage)))
@@ -79,11 +88,11 @@ def test_junction_of_the_cold_corner_is_gmin(device_sweeps, report):
 
     # Expect gmin times V_DB at -40 C, where the kit's diode carries below 1e-18 A
     voltage, current = sweep.junction
-    hand = device.gmin() * VDD
+    hand = gmin() * VDD
     report(f"MPL at sf, -40 C: drain-body current at {VDD} V {current[-1]:.4e} A, gmin times V_DB {hand:.4e} A, "
            f"fitted conductance {junction.conductance:.4e} S, saturation {junction.saturation:.3g} A")
     assert current[-1] == pytest.approx(hand, rel=0.01)
-    assert junction.conductance == pytest.approx(device.gmin(), rel=0.01)
+    assert junction.conductance == pytest.approx(gmin(), rel=0.01)
     assert junction.saturation < 1e-18
 
 
