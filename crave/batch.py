@@ -1,37 +1,67 @@
-"""Batched mismatch runs of the hold butterfly"""
+"""Batched runs of the hold, write and retention benches"""
 
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from crave import snm, spice
+from crave import post, snm, spice
 from crave.sizing import NETLIST, ROOT
 
 PER_DECK = 20
 LEVELS = ("vdd", "vss")
+CELL = "crave8t"
+
+# Write sweep of the write bench, and the gain that holds Q
+WRITE_BOTTOM = -0.3
+WRITE_STEP = 1e-3
+GAIN = 1e2
+BOTTOM_SHARE = 0.4
+HIGH_START = 0.9
+LOW_START = 0.2
+
+# Forcing resistor of the drv bench, on and off
+FORCE_ON = 100
+FORCE_OFF = 1e18
+CURRENT_THRESHOLD = 1e-18
+CHECK_TOLERANCE = 1e-6
 
 
 class BatchError(ValueError):
     """A batch that cannot be run"""
 
 
-def deck(count, vdd):
-    """Write a hold deck of count cells, each with its own forcing resistors
+def names_of(cells):
+    """Return the subcircuit name of each cell, from a count of crave8t cells or a list of names"""
+    if isinstance(cells, int):
+        if cells < 1:
+            raise BatchError(f"{cells} cells, at least 1 needed")
+        return [CELL] * cells
+    names = list(cells)
+    if not names or not all(isinstance(name, str) and spice.NAME.match(name) for name in names):
+        raise BatchError(f"cells {names!r} must be a count or a list of subcircuit names")
+    return names
+
+
+def deck(cells, vdd):
+    """Write a hold deck of cells, each with its own forcing resistors
 
     Every cell sits on the same ideal supply, bitline and forcing sources, which keeps the
     cells independent of each other, and the kit's mismatch section draws each device of
     each cell on its own. One run then loads the models once for all cells.
     """
-    lines = [f"* crave8t hold butterflies of {count} mismatch samples",
+    names = names_of(cells)
+    count = len(names)
+    lines = [f"* crave8t hold butterflies of {count} cells",
              f".param vdd={vdd} vbl={{vdd}} rq=1m rqb=1e18",
              ".csparam sweep_top={vdd}",
              "vsupply vdd 0 {vdd}",
              "vbitline bl 0 {vbl}",
              "vforceq forceq 0 0",
              "vforceqb forceqb 0 0"]
-    for index in range(count):
-        lines += [f"xcell{index} 0 bl bl 0 vdd vdd 0 crave8t",
+    for index, name in enumerate(names):
+        lines += [f"xcell{index} 0 bl bl 0 vdd vdd 0 {name}",
                   f"rforceq{index} forceq xcell{index}.q {{rq}}",
                   f"rforceqb{index} forceqb xcell{index}.qb {{rqb}}"]
     forward = " ".join(f"v(xcell{index}.qb)" for index in range(count))
@@ -71,13 +101,14 @@ def lobes_of(folder, count):
     return high, low
 
 
-def one_deck(count, corner, temp, vdd, seed, folder, cells, kit):
-    """Run one batch and return its SNM high and low"""
-    result = spice.run(deck(count, vdd), corner=corner, temp=temp, cells=cells, mismatch=True, seed=seed,
-                       folder=folder, expect=["cells"], kit=kit)
-    if int(result.figures["cells"]) != count:
-        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {count} expected")
-    return lobes_of(result.folder, count)
+def hold_lobes(cells, corner, temp, vdd, seed, folder, netlists, kit):
+    """Run one hold batch, with mismatch where a seed is given, and return its SNM high and low"""
+    names = names_of(cells)
+    result = spice.run(deck(names, vdd), corner=corner, temp=temp, cells=netlists, mismatch=seed is not None,
+                       seed=seed, folder=folder, expect=["cells"], kit=kit)
+    if int(result.figures["cells"]) != len(names):
+        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {len(names)} expected")
+    return lobes_of(result.folder, len(names))
 
 
 def hold_samples(count, corner="tt", temp=None, vdd=0.4, seed=1, per_deck=PER_DECK, workers=2, folder=None,
@@ -99,7 +130,7 @@ def hold_samples(count, corner="tt", temp=None, vdd=0.4, seed=1, per_deck=PER_DE
     # Run the decks, one run folder a worker
     results = [None] * len(sizes)
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        futures = [pool.submit(one_deck, size, corner, temp, vdd, int(seed) + index, folder, [netlist], kit)
+        futures = [pool.submit(hold_lobes, size, corner, temp, vdd, int(seed) + index, folder, [netlist], kit)
                    for index, size in enumerate(sizes)]
         for index, future in enumerate(futures):
             results[index] = future.result()
@@ -107,3 +138,382 @@ def hold_samples(count, corner="tt", temp=None, vdd=0.4, seed=1, per_deck=PER_DE
     high = np.concatenate([result[0] for result in results])
     low = np.concatenate([result[1] for result in results])
     return high, low
+
+
+@dataclass
+class Figures:
+    """One figure of every cell of a batch in mV, NaN where a cell gave none, with the reason by cell"""
+
+    values: np.ndarray
+    reasons: dict = field(default_factory=dict)
+
+    def __len__(self):
+        return len(self.values)
+
+
+def join(parts):
+    """Join the figures of several decks, renumbering the reasons"""
+    values = []
+    reasons = {}
+    for part in parts:
+        reasons.update({len(values) + index: reason for index, reason in part.reasons.items()})
+        values += list(part.values)
+    return Figures(np.array(values, dtype=float), reasons)
+
+
+def write_deck(cells, vdd):
+    """Write a write-trip deck of cells, each with its own bitline held by a feedback source
+
+    A shared DC sweep of WBL cannot serve many cells: where one cell flips, ngspice loses
+    convergence and its recovery flips the others with it. So the deck sweeps Q instead,
+    and a high-gain source sets each cell's WBL to what holds its Q at the swept level.
+    The curve of WBL against Q is continuous, and its turning point is the trip at which
+    the write bench's downward WBL sweep flips the cell. The right side repeats it with QB
+    and WBLB, the other bitline held at VDD, and the word line asserted throughout.
+    """
+    names = names_of(cells)
+    count = len(names)
+    lines = [f"* crave8t write trips of {count} cells",
+             f".param vdd={vdd} left=1",
+             ".csparam sweep_top={vdd}",
+             f".csparam sweep_bottom={{{BOTTOM_SHARE:g} * vdd}}",
+             "vsupply vdd 0 {vdd}",
+             "vwwl wwl 0 {vdd}",
+             "vsweep sweep 0 {vdd}"]
+    for index, name in enumerate(names):
+        cell = f"xcell{index}"
+        lines += [f"{cell} wwl wbl{index} wblb{index} 0 vdd vdd 0 {name}",
+                  f"ewbl{index} wbl{index} vdd sweep {cell}.q {{{GAIN:g} * left}}",
+                  f"ewblb{index} wblb{index} vdd sweep {cell}.qb {{{GAIN:g} * (1 - left)}}",
+                  f".nodeset v({cell}.q)={{left * vdd}} v({cell}.qb)={{(1 - left) * vdd}}"]
+    vectors = " ".join(f"v(xcell{index}.q) v(xcell{index}.qb) v(wbl{index}) v(wblb{index})" for index in range(count))
+    control = [".control",
+               f"dc vsweep $&sweep_top $&sweep_bottom -{WRITE_STEP:g}", f"wrdata left.txt {vectors}",
+               "alterparam left=0", "reset",
+               f"dc vsweep $&sweep_top $&sweep_bottom -{WRITE_STEP:g}", f"wrdata right.txt {vectors}",
+               "echo cells = " + str(count), ".endc"]
+    return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def trip(high, low, bitline, vdd):
+    """Return the write trip in V of one side from its curve of bitline against the held node, or a reason
+
+    Start where the curve first comes down to a bitline at VDD, the cell's state before the
+    write, and follow it down as a downward bitline sweep would. The trip is the bitline
+    level at the curve's first turn, or where the held node passes VDD/2 if it gets there
+    without a turn.
+    """
+    start = np.nonzero(bitline <= vdd)[0]
+    if not len(start):
+        return None, "never comes down to a bitline at VDD"
+    start = start[0]
+    if high[start] <= HIGH_START * vdd or low[start] >= LOW_START * vdd:
+        return None, (f"did not start in the intended state (high node {high[start] * 1e3:.1f} mV, low node "
+                      f"{low[start] * 1e3:.1f} mV with its bitline at VDD)")
+    for index in range(start + 1, len(high)):
+        if high[index] <= vdd / 2:
+            share = (high[index - 1] - vdd / 2) / (high[index - 1] - high[index])
+            level = bitline[index - 1] + share * (bitline[index] - bitline[index - 1])
+            break
+        if bitline[index] > bitline[index - 1]:
+            level = bitline[index - 1]
+            break
+    else:
+        return None, "held node never reached VDD/2"
+    if level < WRITE_BOTTOM:
+        return None, f"did not write with its bitline down to {WRITE_BOTTOM * 1e3:.0f} mV"
+    return level, None
+
+
+def trips_of(folder, count, vdd):
+    """Return the write trip of every cell in mV, the worse side, from one run folder"""
+    values = np.full(count, np.inf)
+    reasons = {}
+    for side, (high, low, bitline) in (("left", (0, 1, 2)), ("right", (1, 0, 3))):
+        _, columns = read_curves(Path(folder) / f"{side}.txt", 4 * count)
+        for index in range(count):
+            found, reason = trip(columns[:, 4 * index + high], columns[:, 4 * index + low],
+                                 columns[:, 4 * index + bitline], vdd)
+            if reason:
+                reasons.setdefault(index, f"{side} side {reason}")
+            else:
+                values[index] = min(values[index], found * 1e3)
+    values[list(reasons)] = np.nan
+    return Figures(values, reasons)
+
+
+def one_write(cells, corner, temp, vdd, seed, folder, netlists, kit):
+    """Run one write batch and return its trips"""
+    names = names_of(cells)
+    result = spice.run(write_deck(names, vdd), corner=corner, temp=temp, cells=netlists, mismatch=seed is not None,
+                       seed=seed, folder=folder, expect=["cells"], kit=kit)
+    if int(result.figures["cells"]) != len(names):
+        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {len(names)} expected")
+    return trips_of(result.folder, len(names), vdd)
+
+
+@dataclass
+class Step:
+    """One supply step of the retention batch: a file tag, a bitline level and each cell's supply in V"""
+
+    tag: str
+    level: str
+    supplies: list
+    points: int
+
+
+def coarse_plan(count):
+    """Return the coarse steps of the drv bench, every cell at the same supply"""
+    steps = []
+    for level in LEVELS:
+        for mv in range(post.LOWEST_MV, post.HIGHEST_MV + 1, post.COARSE_MV):
+            steps.append(Step(f"{level}_{mv}", level, [mv * 1e-3] * count, 25))
+    return steps
+
+
+def fine_plan(rises):
+    """Return the fine steps of the drv bench from each cell's last coarse rise, by level
+
+    rises maps each level to the coarse rise in mV of every cell, 0 where a cell has none.
+    A cell with nothing to refine at a step sits at the highest supply, and its curves are
+    not read. The last step repeats the highest coarse supply at the bitlines at VDD, so
+    that the two runs can be checked to hold the same mismatch draws.
+    """
+    steps = []
+    count = len(rises[LEVELS[0]])
+    for level in LEVELS:
+        for offset in range(0, 6 * post.FINE_MV, post.FINE_MV):
+            supplies = [(rise - offset) * 1e-3 if rise > post.LOWEST_MV and rise - offset >= post.LOWEST_MV
+                        else post.HIGHEST_MV * 1e-3 for rise in rises[level]]
+            steps.append(Step(f"{level}_fine_{offset}", level, supplies, 100))
+    steps.append(Step("check", LEVELS[0], [post.HIGHEST_MV * 1e-3] * count, 25))
+    return steps
+
+
+def drv_deck(cells, steps):
+    """Write a retention deck of cells, each on its own supply, bitline and forcing sources
+
+    Each cell's forcing sources follow a shared sweep from 0 to 1 scaled by the cell's own
+    supply, so that every cell can sit at its own supply in the same DC sweep. A sense
+    source in each forcing branch gives the current that the drv bench reads at its
+    forcing source, with the opposite sign.
+    """
+    names = names_of(cells)
+    count = len(names)
+    lines = [f"* crave8t retention butterflies of {count} cells", "vsweepq sweepq 0 0", "vsweepqb sweepqb 0 0"]
+    for index, name in enumerate(names):
+        lines += [f"vsupply{index} vdd{index} 0 0.4",
+                  f"vbitline{index} bl{index} 0 0.4",
+                  f"xcell{index} 0 bl{index} bl{index} 0 vdd{index} vdd{index} 0 {name}"]
+        for node in ("q", "qb"):
+            lines += [f"bforce{node}{index} force{node}{index} 0 v=v(sweep{node})*v(vdd{index})",
+                      f"vsense{node}{index} force{node}{index} sense{node}{index} 0",
+                      f"rforce{node}{index} sense{node}{index} xcell{index}.{node} {FORCE_OFF:g}"]
+    control = [".control"]
+    for step in steps:
+        if len(step.supplies) != count:
+            raise BatchError(f"step {step.tag} has {len(step.supplies)} supplies for {count} cells")
+        for index, supply in enumerate(step.supplies):
+            bitline = supply if step.level == "vdd" else 0.0
+            control += [f"alter vsupply{index} dc = {supply:.6g}", f"alter vbitline{index} dc = {bitline:.6g}"]
+
+        # Sweep Q, then QB, each through its forcing resistor
+        for swept, other, output, name in (("q", "qb", "qb", "forward"), ("qb", "q", "q", "backward")):
+            control += [f"alter rforce{swept}{index} resistance = {FORCE_ON:g}" for index in range(count)]
+            control += [f"alter rforce{other}{index} resistance = {FORCE_OFF:g}" for index in range(count)]
+            control.append(f"dc vsweep{swept} 0 1 {1 / step.points:.6g}")
+            vectors = [f"v(xcell{index}.{output})" for index in range(count)]
+            vectors += [f"i(vsense{swept}{index})" for index in range(count)]
+            control.append(f"wrdata {name}_{step.tag}.txt " + " ".join(vectors))
+    control += ["echo cells = " + str(count), ".endc"]
+    return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def bistable(pushed):
+    """Tell whether the forcing current turns from negative to positive along a sweep, as the drv bench does"""
+    after_negative = np.maximum.accumulate(pushed < -CURRENT_THRESHOLD)
+    return bool(np.any((pushed > CURRENT_THRESHOLD) & after_negative))
+
+
+def step_curves(folder, step, count):
+    """Return, for each cell, its forward and backward VTCs of one step, or the reason it has none, and
+    whether the cell is bistable"""
+    curves = {name: read_curves(Path(folder) / f"{name}_{step.tag}.txt", 2 * count) for name in ("forward", "backward")}
+    found = []
+    for index, supply in enumerate(step.supplies):
+        pair = []
+        pushed = False
+        for name, (sweep, columns) in curves.items():
+            forced = sweep * supply
+            if abs(forced[-1] - supply) > post.SUPPLY_TOLERANCE:
+                raise BatchError(f"{name} sweep of step {step.tag} ends at {forced[-1] * 1e3:.3f} mV for cell "
+                                 f"{index}, not at its supply of {supply * 1e3:.0f} mV")
+            try:
+                pair.append(snm.vtc(forced, columns[:, index], f"{name} VTC of cell {index} at step {step.tag}"))
+            except snm.SnmError as error:
+                pair.append(str(error))
+            pushed = pushed or bistable(-columns[:, count + index])
+        found.append((pair[0], pair[1], pushed))
+    return found
+
+
+def signed(curves):
+    """Return the signed SNM in V of one cell's VTC pair, or raise the reason it has none"""
+    forward, backward, _ = curves
+    for vtc in (forward, backward):
+        if isinstance(vtc, str):
+            raise snm.SnmError(vtc)
+    return snm.lobes(forward, backward).snm
+
+
+def coarse_rises(folder, count):
+    """Return the last coarse rise to bistable of every cell in mV by level, 0 where there is none"""
+    rises = {}
+    for level in LEVELS:
+        rise = np.zeros(count, dtype=int)
+        before = np.zeros(count, dtype=bool)
+        for step in (step for step in coarse_plan(count) if step.level == level):
+            now = np.array([state for _, _, state in step_curves(folder, step, count)])
+            mv = int(step.tag.split("_")[1])
+            rise = np.where(now & ~before, mv, rise)
+            before = now
+        rises[level] = [int(value) for value in rise]
+    return rises
+
+
+def retention_of(coarse_folder, fine_folder, count):
+    """Return the retention voltage of every cell in mV, the worse bitline level, from the two runs"""
+    rises = coarse_rises(coarse_folder, count)
+    coarse = {step.tag: step_curves(coarse_folder, step, count) for step in coarse_plan(count)}
+    fine = {step.tag: (step, step_curves(fine_folder, step, count)) for step in fine_plan(rises)}
+
+    # Check that both runs drew the same mismatch
+    first = coarse[f"{LEVELS[0]}_{post.HIGHEST_MV}"]
+    compared = 0
+    for index, (forward, backward, _) in enumerate(fine["check"][1]):
+        again = first[index]
+        if any(isinstance(vtc, str) for vtc in (forward, backward, again[0], again[1])):
+            continue
+        compared += 1
+        if not (np.allclose(forward[1], again[0][1], atol=CHECK_TOLERANCE)
+                and np.allclose(backward[1], again[1][1], atol=CHECK_TOLERANCE)):
+            raise BatchError(f"cell {index} differs between the coarse and the fine run at "
+                             f"{post.HIGHEST_MV} mV, so the two runs did not draw the same mismatch")
+    if not compared:
+        raise BatchError(f"no cell has both VTCs at {post.HIGHEST_MV} mV, so the two runs cannot be compared")
+
+    # Take each cell's crossing, with its fine steps over the coarse ones
+    values = np.full(count, np.nan)
+    reasons = {}
+    for index in range(count):
+        worst = None
+        try:
+            for level in LEVELS:
+                series = {int(tag.split("_")[1]): signed(curves[index])
+                          for tag, curves in coarse.items() if tag.startswith(level + "_")}
+                for tag, (step, curves) in fine.items():
+                    supply = step.supplies[index]
+                    if step.level == level and rises[level][index] > post.LOWEST_MV \
+                            and supply <= rises[level][index] * 1e-3 + 1e-9:
+                        series[int(round(supply * 1e3))] = signed(curves[index])
+                supply, _ = post.crossing([(mv * 1e-3, series[mv]) for mv in sorted(series)],
+                                          f"cell {index}, bitlines at {level.upper()}")
+                worst = supply if worst is None else max(worst, supply)
+        except (post.PostError, snm.SnmError) as error:
+            reasons[index] = str(error)
+            continue
+        values[index] = worst * 1e3
+    return Figures(values, reasons)
+
+
+def one_drv(cells, corner, temp, seed, folder, netlists, kit):
+    """Run one retention batch, the coarse grid and then each cell's refinement, and return its voltages"""
+    names = names_of(cells)
+    runs = []
+    for stage, plan in (("coarse", coarse_plan(len(names))), ("fine", None)):
+        if plan is None:
+            plan = fine_plan(coarse_rises(runs[0].folder, len(names)))
+        result = spice.run(drv_deck(names, plan), corner=corner, temp=temp, cells=netlists,
+                           mismatch=seed is not None, seed=seed, folder=folder, expect=["cells"], kit=kit)
+        if int(result.figures["cells"]) != len(names):
+            raise BatchError(f"{stage} run in {result.folder} reports {result.figures['cells']} cells, "
+                             f"{len(names)} expected")
+        runs.append(result)
+    return retention_of(runs[0].folder, runs[1].folder, len(names))
+
+
+def one_hold(cells, corner, temp, vdd, seed, folder, netlists, kit):
+    """Run one hold batch and return the SNM of every cell, the smaller lobe"""
+    return Figures(np.minimum(*hold_lobes(cells, corner, temp, vdd, seed, folder, netlists, kit)))
+
+
+KINDS = {
+    "hold": one_hold,
+    "write": lambda names, corner, temp, vdd, seed, folder, netlists, kit:
+        one_write(names, corner, temp, vdd, seed, folder, netlists, kit),
+    "drv": lambda names, corner, temp, vdd, seed, folder, netlists, kit:
+        one_drv(names, corner, temp, seed, folder, netlists, kit),
+}
+
+
+@dataclass
+class Job:
+    """One deck of a batch: its kind, cells, condition, seed (None without mismatch) and run folder"""
+
+    kind: str
+    names: list
+    corner: str
+    temp: float
+    vdd: float
+    seed: int
+    folder: Path
+    netlists: list
+
+
+def run_jobs(jobs, kit="sky130", workers=2, say=print):
+    """Run decks of any kind and condition in one pool, one run folder a worker, and return their figures in order"""
+    for job in jobs:
+        if job.kind not in KINDS:
+            raise BatchError(f"unknown batch {job.kind!r}, known: {', '.join(KINDS)}")
+        for netlist in job.netlists:
+            if not Path(netlist).is_file():
+                raise BatchError(f"cell netlist {netlist} not found, run make netlists")
+    found = [None] * len(jobs)
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        futures = [pool.submit(KINDS[job.kind], job.names, job.corner, job.temp, job.vdd, job.seed,
+                               Path(job.folder).resolve(), list(job.netlists), kit) for job in jobs]
+        for index, future in enumerate(futures):
+            found[index] = future.result()
+            say(f"  {jobs[index].kind} deck {index + 1} of {len(jobs)} done at {jobs[index].corner}")
+    return found
+
+
+def run_decks(kind, decks, corner, temp, vdd, seeds, folder, netlists, kit="sky130", workers=2, say=print):
+    """Run decks of named cells at one condition and join their figures in deck order
+
+    seeds holds the seed of each deck, or None for a deck without mismatch.
+    """
+    jobs = [Job(kind, names, corner, temp, vdd, seed, folder, netlists) for names, seed in zip(decks, seeds)]
+    return join(run_jobs(jobs, kit, workers, say))
+
+
+def sample_jobs(kind, count, corner, temp, vdd, seed, per_deck, folder, netlist):
+    """Return the decks of count mismatch samples, deck k with seed + k"""
+    if int(count) != count or count < 1:
+        raise BatchError(f"sample count {count} must be a whole number, at least 1")
+    if int(per_deck) != per_deck or per_deck < 1:
+        raise BatchError(f"cells per deck {per_deck} must be a whole number, at least 1")
+    sizes = [min(per_deck, count - start) for start in range(0, int(count), int(per_deck))]
+    return [Job(kind, [CELL] * size, corner, temp, vdd, int(seed) + index, folder, [netlist])
+            for index, size in enumerate(sizes)]
+
+
+def samples(kind, count, corner="tt", temp=None, vdd=0.5, seed=1, per_deck=PER_DECK, workers=2, folder=None,
+            netlist=NETLIST, kit="sky130", say=print):
+    """Run count mismatch samples of one batch kind and return their figures
+
+    Deck k of the batch uses seed + k, so a run of the same count and seed repeats exactly.
+    """
+    jobs = sample_jobs(kind, count, corner, temp, vdd, seed, per_deck, folder or ROOT / f"build/batch/{kind}", netlist)
+    say(f"running {count} {kind} samples at {corner} in {len(jobs)} decks of up to {per_deck} cells")
+    return join(run_jobs(jobs, kit, workers, say))

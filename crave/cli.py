@@ -7,7 +7,7 @@ import sys
 import numpy as np
 from pathlib import Path
 
-from crave import batch, device, sizing, snm, spice, tail, vtc
+from crave import area, batch, device, search, sizing, snm, spice, tail, vtc
 
 QUANTILES = (0.01, 0.001)
 
@@ -131,6 +131,41 @@ def yield_(arguments):
     return 0
 
 
+def search_(arguments):
+    """Run crave search"""
+    known_kit(arguments.kit)
+    out = Path(arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    if arguments.samples < 2 or arguments.best < 0:
+        raise search.SearchError("--samples must be at least 2 and --best not negative")
+    corners = sizing.corner_list(arguments.corners)
+    if arguments.candidates:
+        candidates = search.read_candidates(arguments.candidates)
+    else:
+        candidates = search.grid()
+    reference = search.candidate({pair: size for pair, size in area.committed_sizes().items() if pair != "read"})
+    if reference not in candidates:
+        candidates = [reference] + candidates
+    sizing.ensure_built()
+    run = search.Search(candidates, corners, out, arguments.workers, arguments.kit)
+    chosen = run.run(reference, arguments.best, arguments.samples, arguments.seed)
+
+    # Print the verdict and write the report
+    if chosen is None:
+        print("crave search: no candidate meets every row at mean plus or minus 4.2 sigma")
+    else:
+        print(f"crave search: chosen {chosen.candidate.name}, area {chosen.area:.3f} um2")
+    written = [out / "search.json"]
+    if arguments.report:
+        commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+        command = "crave search " + " ".join(sys.argv[2:] if arguments.argv is None else arguments.argv)
+        written += search.write_report(out / "search.json", arguments.report, command.strip(), commit)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def parser():
     """Build the argument parser"""
     top = argparse.ArgumentParser(prog="crave", description="Cell Retention And Voltage Estimator")
@@ -166,6 +201,24 @@ def parser():
     command.add_argument("--workers", type=int, default=2, help="parallel ngspice runs (default 2)")
     command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     command.set_defaults(run=yield_)
+
+    command = commands.add_parser("search", help="joint sizing of hold, DRV, write and area",
+                                  description="Search cell sizes that meet hold_snm, drv, write_margin and area at"
+                                              " every corner, judged on crave's batched Monte Carlo at mean plus or"
+                                              " minus 4.2 sigma.")
+    command.add_argument("--candidates", default=None,
+                         help="CSV of candidates, columns pull_up_w, pull_up_l, pull_down_w, pull_down_l, access_w,"
+                              " access_l in um (default: the study's grid)")
+    command.add_argument("--corners", default="tt,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot",
+                         help="locked corner names (default: all seven)")
+    command.add_argument("--samples", type=int, default=search.SAMPLES, help="Monte Carlo samples a corner (default 200)")
+    command.add_argument("--best", type=int, default=3, help="candidates given the Monte Carlo (default 3)")
+    command.add_argument("--seed", type=int, default=1, help="first seed (default 1)")
+    command.add_argument("--out", default=str(sizing.ROOT / "build/search"), help="output folder")
+    command.add_argument("--workers", type=int, default=None, help="parallel runs (default: cores less one, at most 7)")
+    command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    command.add_argument("--report", default=None, help="also write the study as a reStructuredText report")
+    command.set_defaults(run=search_)
     return top
 
 
@@ -175,7 +228,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (sizing.SizingError, spice.SpiceError, device.DeviceError, vtc.VtcError, snm.SnmError,
-            tail.TailError, batch.BatchError) as error:
+            tail.TailError, batch.BatchError, search.SearchError, area.AreaError) as error:
         print(f"crave {arguments.command}: {error}", file=sys.stderr)
         return 2
 

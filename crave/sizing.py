@@ -189,8 +189,8 @@ def simulate(corner, vdd, netlist, folder, kit="sky130"):
         return None, result.folder, f"hold bench at {corner.name}, {vdd:.3f} V: {error}"
 
 
-def equation(models, vdd):
-    """Return the equation SNM in mV of both models, the worse of the two bitline levels
+def equation(models, vdd, kinds=MODELS):
+    """Return the equation SNM in mV of the models named in kinds, the worse of the two bitline levels
 
     Return {model: (SNM, None)} or {model: (None, reason)}, the reason naming the device
     whose fit failed or the step of the equations that did.
@@ -200,7 +200,7 @@ def equation(models, vdd):
     latch = [name for names in SIDES.values() for name in names.values()]
     failed = [str(models[name]) for name in latch if isinstance(models[name], device.DeviceError)]
     found = {}
-    for model in MODELS:
+    for model in kinds:
         if failed:
             found[model] = (None, "; ".join(failed))
             continue

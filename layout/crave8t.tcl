@@ -1,14 +1,23 @@
 # crave8t bitcell layout
 
-# Size the devices (um)
-set access_w 1.50
-set access_l 0.30
-set pulldown_w 0.84
-set pulldown_l 0.30
-set pullup_w 0.42
-set pullup_l 0.25
-set read_w 1.00
-set read_l 0.50
+# Size the devices (um), keeping any size that the caller has set
+if {![info exists access_w]} { set access_w 1.50 }
+if {![info exists access_l]} { set access_l 0.30 }
+if {![info exists pulldown_w]} { set pulldown_w 0.84 }
+if {![info exists pulldown_l]} { set pulldown_l 0.30 }
+if {![info exists pullup_w]} { set pullup_w 0.42 }
+if {![info exists pullup_l]} { set pullup_l 0.25 }
+if {![info exists read_w]} { set read_w 1.00 }
+if {![info exists read_l]} { set read_l 0.50 }
+
+# Write to build, unless the caller names another folder
+if {![info exists output]} { set output build }
+
+# Refuse an access device narrower than its pull-down, which shares its column
+if {$access_w < $pulldown_w} {
+    puts "crave8t: error: the access width $access_w um is under the pull-down width $pulldown_w um"
+    exit 1
+}
 
 # Set the front-end rule values (um)
 set cont 0.17
@@ -162,7 +171,8 @@ rect nsd $ntap_x0 $ntap_y0 $ntap_x1 $ntap_y1
 set q_pc_x0 [expr {$xp1 + $pc_pdiff}]
 set ptap_x0 [expr {$q_pc_x0 + $cont + $pc_pdiff}]
 if {$ptap_x0 + $tap_len + $tap_space > $xrn0} {
-    puts "crave8t: error: the notch beside MNR is too narrow for the p-tap"
+    set notch [format %.3f [expr {$ptap_x0 + $tap_len + $tap_space - $xr0}]]
+    puts "crave8t: error: the notch beside MNR is too narrow for the p-tap, make the access device at least $notch um wider than the pull-down"
     exit 1
 }
 rect psd $ptap_x0 [expr {$mnr_y1 + $poly_tap}] [expr {$ptap_x0 + $tap_len}] $top_diff
@@ -428,7 +438,7 @@ label QB c locali
 
 # Write the GDS, then save the layout
 # Save last, because saving to a path renames the cell
-gds write build/gds/crave8t.gds
-save build/mag/crave8t.mag
-puts "crave8t: wrote build/mag/crave8t.mag and build/gds/crave8t.gds"
+gds write $output/gds/crave8t.gds
+save $output/mag/crave8t.mag
+puts "crave8t: wrote $output/mag/crave8t.mag and $output/gds/crave8t.gds"
 quit -noprompt

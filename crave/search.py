@@ -1,0 +1,484 @@
+"""Joint sizing search of crave8t"""
+
+import csv
+import json
+import itertools
+import math
+import os
+import re
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from crave import area, batch, sizing, spice
+
+LIMITS = sizing.ROOT / "signoff/crave8t.limits.toml"
+SIGMAS = 4.2
+SAMPLES = 200
+HOLD_VDD = 0.4
+ACTIVE_VDD = 0.5
+PER_DECK = 20
+
+# Rows of the specification that the search closes, by figure
+ROWS = {"hold": "hold_snm", "drv": "drv", "write": "write_margin", "area": "area"}
+MISMATCH = ("hold", "drv", "write")
+
+# Latch roles of each device pair, in the cell netlist's names
+NAMES = {"pull_up": ("MPL", "MPR"), "pull_down": ("MNL", "MNR"), "access": ("MAL", "MAR")}
+KINDS = {"pull_up": "pfet", "pull_down": "nfet", "access": "nfet"}
+
+# Candidate grid of the study, W and L in um
+GRID = {
+    "pull_up": ((0.42,), (0.25, 0.30, 0.35, 0.40)),
+    "pull_down": ((0.42, 0.63, 0.84), (0.15, 0.20, 0.25, 0.30, 0.40, 0.50)),
+    "access": ((0.70, 1.00, 1.50, 2.00), (0.30, 0.40, 0.50)),
+}
+READ = (1.00, 0.50)
+
+
+class SearchError(ValueError):
+    """A search request or table that cannot be judged"""
+
+
+@dataclass(frozen=True)
+class Limit:
+    """One row's limit, a floor or a ceiling"""
+
+    row: str
+    value: float
+    floor: bool
+
+    def margin(self, figure):
+        """Return how far figure lies inside the limit, negative outside"""
+        return figure - self.value if self.floor else self.value - figure
+
+
+def limits(path=LIMITS):
+    """Read the limits of the rows that the search closes from the locked limits file"""
+    if not Path(path).is_file():
+        raise SearchError(f"limits file {path} not found")
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise SearchError(f"cannot read limits file {path}: {error}") from None
+    found = {}
+    for figure, name in ROWS.items():
+        row = rows.get(name)
+        if row is None:
+            raise SearchError(f"limits file {path} has no row {name}")
+        if ("min" in row) == ("max" in row):
+            raise SearchError(f"row {name} of {path} needs exactly one of min and max")
+        value = row["min"] if "min" in row else row["max"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"row {name} of {path} has the limit {value!r}, which is not a number")
+        found[figure] = Limit(name, float(value), "min" in row)
+    return found
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """W/L in um of each device pair"""
+
+    pull_up: tuple
+    pull_down: tuple
+    access: tuple
+    read: tuple = READ
+
+    @property
+    def sizes(self):
+        return {pair: getattr(self, pair) for pair in sizing.PAIRS}
+
+    @property
+    def name(self):
+        return "_".join(f"{pair}{w:g}x{l:g}" for pair, (w, l) in
+                        (("pu", self.pull_up), ("pd", self.pull_down), ("ac", self.access)))
+
+    def smallest_gate(self):
+        """Return the smallest gate area of the latch in um2"""
+        return min(w * l for w, l in (self.pull_up, self.pull_down, self.access))
+
+
+def candidate(sizes):
+    """Return a checked Candidate from {pair: (w, l)}, refusing a size the kit cannot make"""
+    checked = area.check_sizes({"read": READ, **sizes})
+    return Candidate(**checked)
+
+
+def grid(choices=GRID):
+    """Return every candidate of the grid"""
+    pairs = list(choices)
+    options = [list(itertools.product(*choices[pair])) for pair in pairs]
+    return [candidate(dict(zip(pairs, sizes))) for sizes in itertools.product(*options)]
+
+
+def read_candidates(path):
+    """Read candidates from a CSV file with columns pair_w and pair_l of each latch pair, in um"""
+    if not Path(path).is_file():
+        raise SearchError(f"candidate file {path} not found")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SearchError(f"candidate file {path} holds no candidate")
+    found = []
+    for number, row in enumerate(rows, 2):
+        sizes = {}
+        for pair in NAMES:
+            text = [row.get(f"{pair}_{side}") for side in ("w", "l")]
+            try:
+                sizes[pair] = tuple(float(value) for value in text)
+            except (TypeError, ValueError):
+                raise SearchError(f"{path}:{number}: cannot read {pair} W/L from {text!r}") from None
+        try:
+            found.append(candidate(sizes))
+        except area.AreaError as error:
+            raise SearchError(f"{path}:{number}: {error}") from None
+    return found
+
+
+def cell_netlist(candidates, netlist, target):
+    """Write one subcircuit per candidate, crave8t_0 and so on, from the cell netlist"""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\.subckt crave8t\b", text, re.IGNORECASE | re.MULTILINE):
+        raise SearchError(f"cell netlist {netlist} has no .subckt crave8t")
+    scratch = Path(target).with_suffix(".one")
+    parts = []
+    for index, entry in enumerate(candidates):
+        sizing.rewrite(netlist, entry.sizes, scratch)
+        one = re.sub(r"^(\.subckt\s+)crave8t\b", rf"\g<1>crave8t_{index}", scratch.read_text(),
+                     flags=re.IGNORECASE | re.MULTILINE)
+        parts.append(one)
+    scratch.unlink()
+    Path(target).write_text("\n".join(parts))
+    return Path(target), [f"crave8t_{index}" for index in range(len(candidates))]
+
+
+@dataclass
+class Figure:
+    """A row's figure of one candidate at one corner in mV (um2 for area)
+
+    A nominal figure has count 0 and sigma 0. A Monte Carlo figure holds the mean and
+    sigma of count samples, and failed counts the samples that gave no figure.
+    """
+
+    value: float
+    sigma: float = 0.0
+    count: int = 0
+    failed: int = 0
+    reason: str = ""
+
+    def judged(self, limit, sigmas=SIGMAS):
+        """Return the figure at mean minus (floor) or plus (ceiling) sigmas, NaN where any sample failed"""
+        if self.failed or not math.isfinite(self.value):
+            return math.nan
+        return self.value - sigmas * self.sigma if limit.floor else self.value + sigmas * self.sigma
+
+
+def statistics(figures, reasons=None):
+    """Return the Monte Carlo Figure of an array of samples, NaN marking a sample that gave no figure"""
+    figures = np.asarray(figures, dtype=float)
+    good = figures[np.isfinite(figures)]
+    failed = len(figures) - len(good)
+    reason = "; ".join(list((reasons or {}).values())[:2])
+    if len(good) < 2:
+        return Figure(math.nan, math.nan, len(figures), failed, reason or "fewer than 2 samples")
+    return Figure(float(np.mean(good)), float(np.std(good, ddof=1)), len(figures), failed, reason)
+
+
+@dataclass
+class Entry:
+    """A candidate with its area and its figures by (figure, corner)"""
+
+    candidate: Candidate
+    area: float = math.nan
+    area_reason: str = ""
+    nominal: dict = field(default_factory=dict)
+    monte: dict = field(default_factory=dict)
+
+    def figures(self, kind):
+        """Return the figures of the rows of one kind, area included"""
+        found = {key: value for key, value in (self.nominal if kind == "nominal" else self.monte).items()
+                 if key[0] in ROWS}
+        found["area", "cell"] = Figure(self.area, reason=self.area_reason)
+        return found
+
+
+def worst(entry, kind, limits, room=None, figures=tuple(ROWS)):
+    """Return {figure: (margin, corner)} of the worst corner of each named row
+
+    For the nominal kind the margin is the nominal figure's distance inside the limit, less
+    the room for mismatch that room.of(candidate)(figure, corner) gives where room is set.
+    For the Monte Carlo kind it is the distance of mean minus or plus 4.2 sigma inside the
+    limit. A figure that could not be made gives a margin of minus infinity.
+    """
+    sized = room.of(entry.candidate) if room else None
+    found = {}
+    for (figure, corner), value in entry.figures(kind).items():
+        if figure not in figures:
+            continue
+        limit = limits[figure]
+        judged = value.judged(limit) if kind == "monte" and figure in MISMATCH else value.value
+        margin = limit.margin(judged) if math.isfinite(judged) else -math.inf
+        if sized and kind == "nominal" and figure in MISMATCH:
+            margin -= sized(figure, corner)
+        if figure not in found or margin < found[figure][0]:
+            found[figure] = (margin, corner)
+    missing = [figure for figure in figures if figure not in found]
+    if missing:
+        raise SearchError(f"candidate {entry.candidate.name} has no {kind} figure of {', '.join(missing)}")
+    return found
+
+
+def meets(entry, kind, limits, room=None, figures=tuple(ROWS)):
+    """Tell whether an entry meets every named row at every corner"""
+    return all(margin >= 0 for margin, _ in worst(entry, kind, limits, room, figures).values())
+
+
+def least(entry, kind, limits, room=None, figures=tuple(ROWS)):
+    """Return the least margin over the rows, each divided by its limit so that mV and um2 compare"""
+    return min(margin / abs(limits[figure].value)
+               for figure, (margin, _) in worst(entry, kind, limits, room, figures).items())
+
+
+def rank(entries, kind, limits, room=None):
+    """Return the entries that meet every row, the one with the widest least margin first, then the smallest"""
+    kept = [entry for entry in entries if meets(entry, kind, limits, room)]
+    return sorted(kept, key=lambda entry: (-least(entry, kind, limits, room), entry.area))
+
+
+class Room:
+    """Room for mismatch: 4.2 sigma of the reference cell, scaled by Pelgrom's law to a candidate
+
+    sigma of a figure is taken to grow as one over the square root of the latch's smallest
+    gate area, an estimate that only the Monte Carlo run confirms.
+    """
+
+    def __init__(self, reference, sigmas):
+        self.reference = reference
+        self.sigmas = sigmas
+        self.candidate = reference
+
+    def of(self, candidate):
+        room = Room(self.reference, self.sigmas)
+        room.candidate = candidate
+        return room
+
+    def __call__(self, figure, corner):
+        if (figure, corner) not in self.sigmas:
+            raise SearchError(f"no reference sigma of {figure} at {corner}")
+        scale = math.sqrt(self.reference.smallest_gate() / self.candidate.smallest_gate())
+        return SIGMAS * self.sigmas[figure, corner] * scale
+
+
+def devices_of(candidates):
+    """Return the distinct latch devices of the candidates as {name: (kind, w, l)}"""
+    devices = {}
+    for entry in candidates:
+        for pair in NAMES:
+            w, l = getattr(entry, pair)
+            devices[device_name(pair, w, l)] = (KINDS[pair], w, l)
+    return devices
+
+
+def device_name(pair, w, l):
+    return f"{pair}_{round(w * 1000)}_{round(l * 1000)}"
+
+
+def hold_equation(job):
+    """Return the hold SNM in mV of one candidate from crave's model with DIBL, or NaN and the reason"""
+    entry, models, vdd = job
+    named = {}
+    for pair, names in NAMES.items():
+        for name in names:
+            named[name] = models[device_name(pair, *getattr(entry, pair))]
+    value, reason = sizing.equation(named, vdd, kinds=("dibl",))["dibl"]
+    return (math.nan, reason) if value is None else (value, "")
+
+
+class Search:
+    """The joint sizing search over a list of candidates"""
+
+    def __init__(self, candidates, corners, out, workers=None, kit="sky130", say=print):
+        self.entries = [Entry(item) for item in candidates]
+        self.corners = corners
+        self.out = Path(out).resolve()
+        self.workers = workers or max(1, min(7, (os.cpu_count() or 2) - 1))
+        self.kit = kit
+        self.say = say
+        self.limits = limits()
+        self.seconds = {}
+
+    def timed(self, step, function, *arguments):
+        started = time.monotonic()
+        found = function(*arguments)
+        self.seconds[step] = self.seconds.get(step, 0.0) + time.monotonic() - started
+        return found
+
+    def areas(self, entries):
+        """Draw each candidate with the layout script and read its bounding box"""
+        def one(entry):
+            try:
+                entry.area = area.cell_area(entry.candidate.sizes, self.out / "area").area_um2
+            except area.AreaError as error:
+                entry.area_reason = str(error).split(": ", 1)[-1]
+            return entry
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            list(pool.map(one, entries))
+        drawn = sum(math.isfinite(entry.area) for entry in entries)
+        self.say(f"  drew {drawn} of {len(entries)} candidates, the layout script refused the rest")
+
+    def holds(self, entries):
+        """Take the nominal hold SNM at 0.4 V of each candidate from the equations"""
+        candidates = [entry.candidate for entry in entries]
+        devices = devices_of(candidates)
+        for corner in self.corners:
+            models = sizing.fit_models(devices, corner, [HOLD_VDD], self.out / "fits", self.kit)[HOLD_VDD]
+            jobs = [(item, models, HOLD_VDD) for item in candidates]
+            with ProcessPoolExecutor(max_workers=self.workers) as pool:
+                found = list(pool.map(hold_equation, jobs, chunksize=8))
+            for entry, (value, reason) in zip(entries, found):
+                entry.nominal["hold", corner.name] = Figure(value, reason=reason)
+            self.say(f"  solved the hold equations of {len(entries)} candidates at {corner.name}")
+
+    def benches(self, kind, entries):
+        """Run the batched hold, write or retention bench on each candidate, nominal, at every corner"""
+        if not entries:
+            return
+        netlist, names = cell_netlist([entry.candidate for entry in entries], sizing.NETLIST,
+                                      self.out / f"{kind}_cells.spice")
+        decks = [names[start:start + PER_DECK] for start in range(0, len(names), PER_DECK)]
+        vdd = HOLD_VDD if kind == "hold" else ACTIVE_VDD
+        jobs = [batch.Job(kind, deck, corner.process, corner.temp, vdd, None, self.out / kind, [netlist])
+                for corner in self.corners for deck in decks]
+        found = iter(batch.run_jobs(jobs, self.kit, self.workers, say=lambda text: None))
+        for corner in self.corners:
+            joined = batch.join([next(found) for _ in decks])
+            for index, entry in enumerate(entries):
+                key = "hold_bench" if kind == "hold" else kind
+                entry.nominal[key, corner.name] = Figure(joined.values[index], reason=joined.reasons.get(index, ""))
+        self.say(f"  ran the {kind} bench on {len(entries)} candidates at {len(self.corners)} corners")
+
+    def monte_carlo(self, entry, samples=SAMPLES, seed=1):
+        """Run the batched Monte Carlo of every mismatch row at every corner on one candidate"""
+        folder = self.out / "monte" / entry.candidate.name
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = sizing.rewrite(sizing.NETLIST, entry.candidate.sizes, folder / "crave8t.spice")
+        groups = [(kind, corner) for corner in self.corners for kind in MISMATCH]
+        jobs = [batch.sample_jobs(kind, samples, corner.process, corner.temp,
+                                  HOLD_VDD if kind == "hold" else ACTIVE_VDD, seed, PER_DECK, folder / kind, netlist)
+                for kind, corner in groups]
+
+        # Start the slow retention decks first
+        flat = sorted(((job, group) for group, part in enumerate(jobs) for job in part),
+                      key=lambda item: item[0].kind != "drv")
+        found = batch.run_jobs([job for job, _ in flat], self.kit, self.workers, say=lambda text: None)
+        for group, (kind, corner) in enumerate(groups):
+            joined = batch.join([figures for figures, (_, owner) in zip(found, flat) if owner == group])
+            entry.monte[kind, corner.name] = statistics(joined.values, joined.reasons)
+        for corner in self.corners:
+            self.say(f"  {entry.candidate.name} at {corner.name}: " + ", ".join(
+                f"{kind} mean {entry.monte[kind, corner.name].value:.1f} sigma "
+                f"{entry.monte[kind, corner.name].sigma:.1f} mV" for kind in MISMATCH))
+
+    def run(self, reference, best=3, samples=SAMPLES, seed=1):
+        """Run the whole search and return the chosen entry, or None when no candidate meets every row"""
+        started = time.monotonic()
+        self.say(f"crave search: {len(self.entries)} candidates, {len(self.corners)} corners, {self.workers} workers")
+        self.timed("area", self.areas, self.entries)
+        self.save(self.out / "search.json")
+        drawn = [entry for entry in self.entries if math.isfinite(entry.area)]
+
+        # Measure the reference cell's spread, which sets the room for mismatch
+        self.reference = next((entry for entry in drawn if entry.candidate == reference), None)
+        if self.reference is None:
+            raise SearchError(f"the reference cell {reference.name} is not among the drawn candidates")
+        self.say(f"crave search: Monte Carlo of the reference cell {reference.name}, {samples} samples a corner")
+        self.timed("monte", self.monte_carlo, self.reference, samples, seed)
+        room = Room(reference, {key: figure.sigma for key, figure in self.reference.monte.items()})
+        self.save(self.out / "search.json")
+
+        # Screen on area, hold and write, then run the retention bench on what is left
+        self.say("crave search: nominal hold from the equations and write from the batched bench")
+        self.timed("hold", self.holds, drawn)
+        self.timed("write", self.benches, "write", drawn)
+        first = ("area", "hold", "write")
+        screened = [entry for entry in drawn if meets(entry, "nominal", self.limits, room, first)]
+        self.say(f"crave search: {len(screened)} of {len(drawn)} candidates meet area, hold and write with room")
+
+        # Keep the nearest misses too, so that the Monte Carlo has a shortlist even when nothing passes
+        nearest = sorted(drawn, key=lambda entry: -least(entry, "nominal", self.limits, room, first))
+        kept = screened + [entry for entry in nearest if entry not in screened][:max(0, 3 * best - len(screened))]
+        self.timed("drv", self.benches, "drv", kept)
+        self.timed("hold_bench", self.benches, "hold", kept)
+        self.save(self.out / "search.json")
+        self.room = room
+        self.ranked = rank(kept, "nominal", self.limits, room)
+        self.nearest = sorted(kept, key=lambda entry: -least(entry, "nominal", self.limits, room))
+        self.say(f"crave search: {len(self.ranked)} candidates meet every row nominally with room for mismatch")
+
+        # Judge the best few on the Monte Carlo at mean plus or minus 4.2 sigma
+        shortlist = []
+        for entry in self.ranked + self.nearest:
+            if entry is not self.reference and all(entry is not other for other in shortlist):
+                shortlist.append(entry)
+        shortlist = shortlist[:best]
+        for entry in shortlist:
+            self.say(f"crave search: Monte Carlo of {entry.candidate.name}")
+            self.timed("monte", self.monte_carlo, entry, samples, seed)
+            self.save(self.out / "search.json")
+        judged = [entry for entry in [self.reference] + shortlist if entry.monte]
+        self.met = rank(judged, "monte", self.limits)
+        self.closest = sorted(judged, key=lambda entry: -least(entry, "monte", self.limits))
+        self.seconds["total"] = time.monotonic() - started
+        self.save(self.out / "search.json")
+        return self.met[0] if self.met else None
+
+
+    def save(self, path):
+        """Write every entry with its figures as JSON, so that the report can be written again"""
+        table = {"corners": [[corner.name, corner.process, corner.temp] for corner in self.corners],
+                 "seconds": self.seconds,
+                 "reference": self.reference.candidate.name if getattr(self, "reference", None) else None,
+                 "entries": [dump(entry) for entry in self.entries]}
+        Path(path).write_text(json.dumps(table, indent=1))
+        return Path(path)
+
+
+def dump(entry):
+    """Return one entry as plain JSON values"""
+    return {"sizes": {pair: list(size) for pair, size in entry.candidate.sizes.items()},
+            "area": entry.area, "area_reason": entry.area_reason,
+            "nominal": [[figure, corner, value.value, value.reason] for (figure, corner), value in entry.nominal.items()],
+            "monte": [[figure, corner, value.value, value.sigma, value.count, value.failed, value.reason]
+                      for (figure, corner), value in entry.monte.items()]}
+
+
+def load(path):
+    """Read a saved search: its corners as sizing.Corner, its entries and the reference entry"""
+    if not Path(path).is_file():
+        raise SearchError(f"saved search {path} not found")
+    try:
+        table = json.loads(Path(path).read_text())
+        corners = [sizing.Corner(name, process, float(temp)) for name, process, temp in table["corners"]]
+        entries = []
+        for item in table["entries"]:
+            entry = Entry(Candidate(**{pair: tuple(size) for pair, size in item["sizes"].items()}),
+                          float(item["area"]), item["area_reason"])
+            entry.nominal = {(figure, corner): Figure(value, reason=reason)
+                             for figure, corner, value, reason in item["nominal"]}
+            entry.monte = {(figure, corner): Figure(value, sigma, count, failed, reason)
+                           for figure, corner, value, sigma, count, failed, reason in item["monte"]}
+            entries.append(entry)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SearchError(f"cannot read saved search {path}: {error}") from None
+    reference = next((entry for entry in entries if entry.candidate.name == table.get("reference")), None)
+    return corners, entries, reference, table.get("seconds", {})
+
+
+def write_report(saved, path, command, commit):
+    """Write the sizing report from a saved search, and its plot beside it"""
+    raise SearchError("the report is not written yet")
