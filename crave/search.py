@@ -237,16 +237,35 @@ def meets(entry, kind, limits, room=None, figures=tuple(ROWS)):
     return all(margin >= 0 for margin, _ in worst(entry, kind, limits, room, figures).values())
 
 
-def least(entry, kind, limits, room=None, figures=tuple(ROWS)):
-    """Return the least margin over the rows, each divided by its limit so that mV and um2 compare"""
-    return min(margin / abs(limits[figure].value)
-               for figure, (margin, _) in worst(entry, kind, limits, room, figures).items())
+def clearance(entry, kind, limits, room=None, figures=MISMATCH):
+    """Return the least number of sigmas by which the mismatch rows clear their limits
+
+    For the Monte Carlo kind a row at a corner clears its limit by the mean's distance over
+    sigma, so 4.2 meets the row. For the nominal kind the nominal figure's distance is
+    divided by the room for mismatch over 4.2, the sigma that the room assumes.
+    """
+    sized = room.of(entry.candidate) if room else None
+    found = math.inf
+    for (figure, corner), value in entry.figures(kind).items():
+        if figure not in figures:
+            continue
+        limit = limits[figure]
+        if kind == "monte":
+            sigma = value.sigma
+        else:
+            sigma = sized(figure, corner) / SIGMAS if sized else 1.0
+        if value.failed or not math.isfinite(value.value) or not math.isfinite(sigma):
+            return -math.inf
+        margin = limit.margin(value.value)
+        found = min(found, margin / sigma if sigma > 0 else (math.inf if margin >= 0 else -math.inf))
+    return found
 
 
 def rank(entries, kind, limits, room=None):
-    """Return the entries that meet every row, the one with the widest least margin first, then the smallest"""
+    """Return the entries that meet every row, the one that clears its limits by the most sigmas first,
+    then the smallest"""
     kept = [entry for entry in entries if meets(entry, kind, limits, room)]
-    return sorted(kept, key=lambda entry: (-least(entry, kind, limits, room), entry.area))
+    return sorted(kept, key=lambda entry: (-clearance(entry, kind, limits, room), entry.area))
 
 
 class Room:
@@ -410,14 +429,16 @@ class Search:
         self.say(f"crave search: {len(screened)} of {len(drawn)} candidates meet area, hold and write with room")
 
         # Keep the nearest misses too, so that the Monte Carlo has a shortlist even when nothing passes
-        nearest = sorted(drawn, key=lambda entry: -least(entry, "nominal", self.limits, room, first))
+        nearest = sorted(drawn, key=lambda entry: (not meets(entry, "nominal", self.limits, None, ("area",)),
+                                                   -clearance(entry, "nominal", self.limits, room, ("hold", "write"))))
         kept = screened + [entry for entry in nearest if entry not in screened][:max(0, 3 * best - len(screened))]
         self.timed("drv", self.benches, "drv", kept)
         self.timed("hold_bench", self.benches, "hold", kept)
         self.save(self.out / "search.json")
         self.room = room
         self.ranked = rank(kept, "nominal", self.limits, room)
-        self.nearest = sorted(kept, key=lambda entry: -least(entry, "nominal", self.limits, room))
+        self.nearest = sorted(kept, key=lambda entry: (not meets(entry, "nominal", self.limits, None, ("area",)),
+                                                       -clearance(entry, "nominal", self.limits, room)))
         self.say(f"crave search: {len(self.ranked)} candidates meet every row nominally with room for mismatch")
 
         # Judge the best few on the Monte Carlo at mean plus or minus 4.2 sigma
@@ -432,7 +453,8 @@ class Search:
             self.save(self.out / "search.json")
         judged = [entry for entry in [self.reference] + shortlist if entry.monte]
         self.met = rank(judged, "monte", self.limits)
-        self.closest = sorted(judged, key=lambda entry: -least(entry, "monte", self.limits))
+        self.closest = sorted(judged, key=lambda entry: (not meets(entry, "monte", self.limits, None, ("area",)),
+                                                         -clearance(entry, "monte", self.limits)))
         self.seconds["total"] = time.monotonic() - started
         self.save(self.out / "search.json")
         return self.met[0] if self.met else None

@@ -1,0 +1,170 @@
+"""Joint sizing search"""
+
+import math
+
+import pytest
+
+from crave import search
+
+CORNERS = ("sf_cold", "fs_hot")
+
+# Meet every row at mean plus or minus 4.2 sigma
+PASSING = {"hold": (60.0, 5.0), "drv": (250.0, 15.0), "write": (120.0, 10.0)}
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return search.limits()
+
+
+def entry(pull_up_l, area=11.0, corner="fs_hot", **changed):
+    """Return a hand-made entry whose Monte Carlo figures pass except those changed at one corner"""
+    made = search.Entry(search.candidate({"pull_up": (0.42, pull_up_l), "pull_down": (0.84, 0.30),
+                                          "access": (1.50, 0.30)}), area)
+    for name in CORNERS:
+        for figure, (mean, sigma) in PASSING.items():
+            mean, sigma = changed.get(figure, (mean, sigma)) if name == corner else (mean, sigma)
+            made.monte[figure, name] = search.Figure(mean, sigma, 200)
+            made.nominal[figure, name] = search.Figure(mean)
+    return made
+
+
+def failing():
+    """Return three entries, each just past a different row's limit at one corner"""
+    return [
+        entry(0.25, corner="sf_cold", hold=(45.0, 4.8)),
+        entry(0.30, drv=(260.0, 21.5)),
+        entry(0.35, write=(91.5, 10.0)),
+    ]
+
+
+def test_limits_come_from_the_lock(limits):
+    assert (limits["hold"].value, limits["hold"].floor) == (25.0, True)
+    assert (limits["drv"].value, limits["drv"].floor) == (350.0, False)
+    assert (limits["write"].value, limits["write"].floor) == (50.0, True)
+    assert (limits["area"].value, limits["area"].floor) == (12.0, False)
+
+
+def test_each_failing_candidate_is_just_past_its_row(limits):
+    held, drv, write = failing()
+    assert held.monte["hold", "sf_cold"].judged(limits["hold"]) == pytest.approx(24.84)
+    assert drv.monte["drv", "fs_hot"].judged(limits["drv"]) == pytest.approx(350.3)
+    assert write.monte["write", "fs_hot"].judged(limits["write"]) == pytest.approx(49.5)
+
+
+def test_ranking_picks_none_of_three_failing_candidates(limits):
+    assert search.rank(failing(), "monte", limits) == []
+    assert search.rank(failing()[::-1], "monte", limits) == []
+
+
+def test_ranking_picks_the_fourth_that_meets_every_row(limits):
+    good = entry(0.40)
+    for order in (failing() + [good], [good] + failing()[::-1]):
+        assert search.rank(order, "monte", limits) == [good]
+
+
+def test_area_just_past_its_limit_is_refused(limits):
+    assert search.rank([entry(0.40, area=12.01)], "monte", limits) == []
+    assert len(search.rank([entry(0.40, area=12.0)], "monte", limits)) == 1
+
+
+def test_worst_corner_in_both_orders(limits):
+    # Put the weaker write at the first corner, then at the second
+    for corner in CORNERS:
+        made = entry(0.40, corner=corner, write=(70.0, 2.0))
+        margins = search.worst(made, "monte", limits)
+        assert margins["write"] == (pytest.approx(70.0 - 8.4 - 50.0), corner)
+
+
+def test_ranking_orders_by_the_least_clearance(limits):
+    # Clear the write row by 5 sigma in one entry and 6 in the other, every other row by more
+    narrow, wide = entry(0.35, write=(100.0, 10.0)), entry(0.40, write=(110.0, 10.0))
+    assert search.rank([narrow, wide], "monte", limits) == [wide, narrow]
+    assert search.rank([wide, narrow], "monte", limits) == [wide, narrow]
+
+
+def test_a_sample_without_a_figure_fails_its_row(limits):
+    made = entry(0.40)
+    made.monte["drv", "fs_hot"] = search.statistics([250.0] * 199 + [math.nan], {199: "no crossing"})
+    assert made.monte["drv", "fs_hot"].failed == 1
+    assert search.rank([made], "monte", limits) == []
+
+
+def test_statistics_against_hand_calculation():
+    found = search.statistics([10.0, 12.0, 14.0])
+    assert (found.value, found.sigma, found.count, found.failed) == (12.0, 2.0, 3, 0)
+
+
+def test_nominal_room_for_mismatch(limits):
+    # Meet the write row nominally by 40 mV, against 4.2 sigma of 10 mV of room, then of 9 mV
+    made = entry(0.40, write=(90.0, 0.0))
+
+    class Room:
+        def __init__(self, sigma):
+            self.sigma = sigma
+
+        def of(self, candidate):
+            return lambda figure, corner: search.SIGMAS * (self.sigma if figure == "write" else 0.0)
+
+    assert search.rank([made], "nominal", limits, Room(10.0)) == []
+    assert search.rank([made], "nominal", limits, Room(9.0)) == [made]
+
+
+def test_pelgrom_room_grows_for_a_smaller_gate():
+    reference = search.candidate({"pull_up": (0.42, 0.25), "pull_down": (0.84, 0.30), "access": (1.50, 0.30)})
+    smaller = search.candidate({"pull_up": (0.42, 0.25), "pull_down": (0.42, 0.15), "access": (1.50, 0.30)})
+    room = search.Room(reference, {("write", "fs_hot"): 10.0})
+    assert room.of(reference)("write", "fs_hot") == pytest.approx(42.0)
+    assert room.of(smaller)("write", "fs_hot") == pytest.approx(42.0 * math.sqrt(0.105 / 0.063))
+    with pytest.raises(search.SearchError):
+        room.of(reference)("hold", "fs_hot")
+
+
+@pytest.mark.parametrize("row, says", [
+    ("0.42,0.30,0.84,0.30,1.50,wide", "cannot read access"),
+    ("0.42,0.30,0.84,0.30,1.50", "cannot read access"),
+    ("0.42,0.30,0.41,0.30,1.50,0.30", "under the kit's minimum"),
+    ("0.42,0.30,0.84,0.145,1.50,0.30", "under the kit's minimum"),
+    ("0.42,0.30,0.84,0.30,1.502,0.30", "off the"),
+    ("0.42,0.30,0.84,nan,1.50,0.30", "positive finite"),
+])
+def test_garbled_or_undersized_candidate_is_refused(tmp_path, report, row, says):
+    path = tmp_path / "candidates.csv"
+    path.write_text("pull_up_w,pull_up_l,pull_down_w,pull_down_l,access_w,access_l\n" + row + "\n")
+    with pytest.raises(search.SearchError) as error:
+        search.read_candidates(path)
+    report(f"refused: {error.value}")
+    assert says in str(error.value)
+
+
+def test_candidate_at_the_kit_minimum_is_accepted(tmp_path):
+    path = tmp_path / "candidates.csv"
+    path.write_text("pull_up_w,pull_up_l,pull_down_w,pull_down_l,access_w,access_l\n0.42,0.15,0.42,0.15,0.42,0.15\n")
+    assert search.read_candidates(path)[0].pull_down == (0.42, 0.15)
+
+
+def test_missing_candidate_file_or_limits_fail(tmp_path):
+    with pytest.raises(search.SearchError):
+        search.read_candidates(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text("pull_up_w,pull_up_l,pull_down_w,pull_down_l,access_w,access_l\n")
+    with pytest.raises(search.SearchError):
+        search.read_candidates(tmp_path / "empty.csv")
+    with pytest.raises(search.SearchError):
+        search.limits(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]]\nname = 'drv'\nmax = 'high'\n")
+    with pytest.raises(search.SearchError):
+        search.limits(tmp_path / "garbled.toml")
+
+
+def test_grid_spans_the_study():
+    candidates = search.grid()
+    assert len(candidates) == 4 * 18 * 12
+    assert min(item.pull_up[1] for item in candidates) == 0.25 and max(item.pull_up[1] for item in candidates) == 0.40
+    assert {item.access[0] for item in candidates} == {0.70, 1.00, 1.50, 2.00}
+
+
+def test_clearance_against_hand_calculation(limits):
+    made = entry(0.40, corner="sf_cold", hold=(40.0, 3.0))
+    assert search.clearance(made, "monte", limits) == pytest.approx(5.0)
+    made.monte["write", "fs_hot"] = search.Figure(80.0, 10.0, 200)
+    assert search.clearance(made, "monte", limits) == pytest.approx(3.0)
