@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists benches layout test signoff check pending study yield-long yield-deep clean
+.PHONY: all netlists benches layout test signoff check pending study search permuted yield-long yield-deep clean
 
 all: netlists benches layout
 
@@ -52,6 +52,14 @@ signoff: all
 study: all
 	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot \
 	  --supplies 0.3:0.6:0.05 --vdd 0.35 --workers 3 --out build/study --report doc/reports/retention_sizing.rst
+
+# Search the latch sizes over the study's grid, with the 200-sample Monte Carlo on the best three
+search: all
+	$(PYTHON) -m crave.cli search --samples 200 --best 3 --out build/search --report doc/reports/sizing.rst
+
+# Rerun the mismatch rows on the extracted cell with its devices in a permuted order, after a sign-off run
+permuted: all
+	$(PYTHON) studies/permuted_order.py --workers 6 --report doc/reports/permuted.rst
 
 # Compare the 40-run tail fit with long Monte Carlo runs
 yield-long: all

@@ -13,11 +13,11 @@ PER_DECK = 20
 LEVELS = ("vdd", "vss")
 CELL = "crave8t"
 
-# Write sweep of the write bench, and the gain that holds Q
+# Write sweep of the write bench, the gain that holds Q and the sweep's end as a share of VDD
 WRITE_BOTTOM = -0.3
 WRITE_STEP = 1e-3
 GAIN = 1e2
-BOTTOM_SHARE = 0.4
+BOTTOM_SHARE = 0.46
 HIGH_START = 0.9
 LOW_START = 0.2
 
@@ -164,17 +164,19 @@ def join(parts):
 def write_deck(cells, vdd):
     """Write a write-trip deck of cells, each with its own bitline held by a feedback source
 
-    A shared DC sweep of WBL cannot serve many cells: where one cell flips, ngspice loses
-    convergence and its recovery flips the others with it. So the deck sweeps Q instead,
-    and a high-gain source sets each cell's WBL to what holds its Q at the swept level.
-    The curve of WBL against Q is continuous, and its turning point is the trip at which
-    the write bench's downward WBL sweep flips the cell. The right side repeats it with QB
-    and WBLB, the other bitline held at VDD, and the word line asserted throughout.
+    Sweep Q rather than a shared WBL, because where the first cell of a shared sweep flips,
+    ngspice loses convergence and its recovery flips the other cells with it. A source of
+    gain 100 sets each cell's WBL to the level that holds its Q near the swept level, so the
+    curve of WBL against Q is continuous, and its turning point is the trip at which the
+    write bench's downward WBL sweep flips the cell. The right side repeats it with QB and
+    WBLB. The other bitline stays at VDD and the word line is asserted throughout.
     """
     names = names_of(cells)
     count = len(names)
     lines = [f"* crave8t write trips of {count} cells",
              f".param vdd={vdd} left=1",
+             "* Allow 500 Newton steps a point, because a sample at sf_hot failed every fallback at 100",
+             ".option itl1=500 itl2=500",
              ".csparam sweep_top={vdd}",
              f".csparam sweep_bottom={{{BOTTOM_SHARE:g} * vdd}}",
              "vsupply vdd 0 {vdd}",
@@ -471,17 +473,30 @@ class Job:
 
 
 def run_jobs(jobs, kit="sky130", workers=2, say=print):
-    """Run decks of any kind and condition in one pool, one run folder a worker, and return their figures in order"""
+    """Run decks of any kind and condition in one pool, one run folder a worker, and return their figures in order
+
+    A deck that ngspice fails gives no figure for any of its cells, each with the reason,
+    so that a long search goes on and counts those samples as failed.
+    """
     for job in jobs:
         if job.kind not in KINDS:
             raise BatchError(f"unknown batch {job.kind!r}, known: {', '.join(KINDS)}")
         for netlist in job.netlists:
             if not Path(netlist).is_file():
                 raise BatchError(f"cell netlist {netlist} not found, run make netlists")
+
+    def one(job):
+        try:
+            return KINDS[job.kind](job.names, job.corner, job.temp, job.vdd, job.seed, Path(job.folder).resolve(),
+                                   list(job.netlists), kit)
+        except spice.SpiceError as error:
+            say(f"  {job.kind} deck at {job.corner} with seed {job.seed} failed: {error}")
+            reason = f"deck failed: {error}"
+            return Figures(np.full(len(job.names), np.nan), {index: reason for index in range(len(job.names))})
+
     found = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        futures = [pool.submit(KINDS[job.kind], job.names, job.corner, job.temp, job.vdd, job.seed,
-                               Path(job.folder).resolve(), list(job.netlists), kit) for job in jobs]
+        futures = [pool.submit(one, job) for job in jobs]
         for index, future in enumerate(futures):
             found[index] = future.result()
             say(f"  {jobs[index].kind} deck {index + 1} of {len(jobs)} done at {jobs[index].corner}")

@@ -132,8 +132,17 @@ def yield_(arguments):
 
 
 def search_(arguments):
-    """Run crave search"""
+    """Run crave search, or write the report of a saved one"""
     known_kit(arguments.kit)
+    commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    command = ("crave search " + " ".join(sys.argv[2:] if arguments.argv is None else arguments.argv)).strip()
+    if arguments.saved:
+        if not arguments.report:
+            raise search.SearchError("--from writes a report, so it needs --report")
+        for path in search.write_report(arguments.saved, arguments.report, command, commit):
+            print(f"wrote {path}")
+        return 0
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     if arguments.samples < 2 or arguments.best < 0:
@@ -147,7 +156,7 @@ def search_(arguments):
     if reference not in candidates:
         candidates = [reference] + candidates
     sizing.ensure_built()
-    run = search.Search(candidates, corners, out, arguments.workers, arguments.kit)
+    run = search.Search(candidates, corners, out, arguments.workers, arguments.kit, command=command, commit=commit)
     chosen = run.run(reference, arguments.best, arguments.samples, arguments.seed)
 
     # Print the verdict and write the report
@@ -157,10 +166,7 @@ def search_(arguments):
         print(f"crave search: chosen {chosen.candidate.name}, area {chosen.area:.3f} um2")
     written = [out / "search.json"]
     if arguments.report:
-        commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
-                                capture_output=True, text=True).stdout.strip() or "unknown"
-        command = "crave search " + " ".join(sys.argv[2:] if arguments.argv is None else arguments.argv)
-        written += search.write_report(out / "search.json", arguments.report, command.strip(), commit)
+        written += search.write_report(out / "search.json", arguments.report, command, commit)
     for path in written:
         print(f"wrote {path}")
     return 0
@@ -218,6 +224,8 @@ def parser():
     command.add_argument("--workers", type=int, default=None, help="parallel runs (default: cores less one, at most 7)")
     command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     command.add_argument("--report", default=None, help="also write the study as a reStructuredText report")
+    command.add_argument("--from", dest="saved", default=None,
+                         help="write the report of a saved search (its search.json) without running one")
     command.set_defaults(run=search_)
     return top
 

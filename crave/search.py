@@ -320,8 +320,10 @@ def hold_equation(job):
 class Search:
     """The joint sizing search over a list of candidates"""
 
-    def __init__(self, candidates, corners, out, workers=None, kit="sky130", say=print):
+    def __init__(self, candidates, corners, out, workers=None, kit="sky130", say=print, command="", commit=""):
         self.entries = [Entry(item) for item in candidates]
+        self.command = command
+        self.commit = commit
         self.corners = corners
         self.out = Path(out).resolve()
         self.workers = workers or max(1, min(7, (os.cpu_count() or 2) - 1))
@@ -329,6 +331,11 @@ class Search:
         self.say = say
         self.limits = limits()
         self.seconds = {}
+
+    def failures(self, text):
+        """Print only the decks that failed"""
+        if "failed" in text:
+            self.say(text)
 
     def timed(self, step, function, *arguments):
         started = time.monotonic()
@@ -373,7 +380,7 @@ class Search:
         vdd = HOLD_VDD if kind == "hold" else ACTIVE_VDD
         jobs = [batch.Job(kind, deck, corner.process, corner.temp, vdd, None, self.out / kind, [netlist])
                 for corner in self.corners for deck in decks]
-        found = iter(batch.run_jobs(jobs, self.kit, self.workers, say=lambda text: None))
+        found = iter(batch.run_jobs(jobs, self.kit, self.workers, say=self.failures))
         for corner in self.corners:
             joined = batch.join([next(found) for _ in decks])
             for index, entry in enumerate(entries):
@@ -394,7 +401,7 @@ class Search:
         # Start the slow retention decks first
         flat = sorted(((job, group) for group, part in enumerate(jobs) for job in part),
                       key=lambda item: item[0].kind != "drv")
-        found = batch.run_jobs([job for job, _ in flat], self.kit, self.workers, say=lambda text: None)
+        found = batch.run_jobs([job for job, _ in flat], self.kit, self.workers, say=self.failures)
         for group, (kind, corner) in enumerate(groups):
             joined = batch.join([figures for figures, (_, owner) in zip(found, flat) if owner == group])
             entry.monte[kind, corner.name] = statistics(joined.values, joined.reasons)
@@ -462,7 +469,8 @@ class Search:
 
     def save(self, path):
         """Write every entry with its figures as JSON, so that the report can be written again"""
-        table = {"corners": [[corner.name, corner.process, corner.temp] for corner in self.corners],
+        table = {"command": self.command, "commit": self.commit,
+                 "corners": [[corner.name, corner.process, corner.temp] for corner in self.corners],
                  "seconds": self.seconds,
                  "reference": self.reference.candidate.name if getattr(self, "reference", None) else None,
                  "entries": [dump(entry) for entry in self.entries]}
@@ -498,9 +506,276 @@ def load(path):
     except (KeyError, TypeError, ValueError) as error:
         raise SearchError(f"cannot read saved search {path}: {error}") from None
     reference = next((entry for entry in entries if entry.candidate.name == table.get("reference")), None)
-    return corners, entries, reference, table.get("seconds", {})
+    return corners, entries, reference, table.get("seconds", {}), (table.get("command"), table.get("commit"))
+
+
+def shortlisted(entries, reference):
+    """Return the entries with a Monte Carlo run, the reference first"""
+    return [reference] + [entry for entry in entries if entry.monte and entry is not reference]
+
+
+def choose(entries, reference, limits):
+    """Return the chosen entry and whether it meets every row at mean plus or minus 4.2 sigma
+
+    The first of the Monte Carlo ranking is chosen. Where no candidate meets every row, the
+    one that fits the area and clears the mismatch rows by the most sigmas is chosen.
+    """
+    judged = shortlisted(entries, reference)
+    met = rank(judged, "monte", limits)
+    if met:
+        return met[0], True
+    closest = sorted(judged, key=lambda entry: (not meets(entry, "monte", limits, None, ("area",)),
+                                                -clearance(entry, "monte", limits)))
+    return closest[0], False
+
+
+def write_csv(entries, corners, path):
+    """Write every candidate's area and nominal figures by corner as CSV"""
+    columns = [f"{figure}_{corner.name}_mv" for figure in ("hold", "hold_bench", "write", "drv") for corner in corners]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["# written by crave search, do not edit"])
+        writer.writerow([f"{pair}_{side}" for pair in NAMES for side in ("w", "l")] + ["area_um2", "note"] + columns)
+        for entry in entries:
+            sizes = [f"{value:g}" for pair in NAMES for value in getattr(entry.candidate, pair)]
+            values = []
+            for figure in ("hold", "hold_bench", "write", "drv"):
+                for corner in corners:
+                    value = entry.nominal.get((figure, corner.name))
+                    values.append("" if value is None or not math.isfinite(value.value) else f"{value.value:.1f}")
+            area_text = f"{entry.area:.3f}" if math.isfinite(entry.area) else ""
+            writer.writerow(sizes + [area_text, entry.area_reason] + values)
+    return Path(path)
+
+
+def plot_trade(entries, chosen, limits, corners, path):
+    """Plot the nominal write at fs_hot against the nominal hold at sf_cold over the drawn candidates"""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = {corner.name for corner in corners}
+    if not {"fs_hot", "sf_cold"} <= names:
+        raise SearchError("the trade plot needs the corners fs_hot and sf_cold")
+
+    def point(entry):
+        hold, write = entry.nominal.get(("hold", "sf_cold")), entry.nominal.get(("write", "fs_hot"))
+        return (hold.value if hold else math.nan), (write.value if write else math.nan)
+
+    figure, axes = pyplot.subplots(figsize=(7, 5))
+    drawn = [entry for entry in entries if math.isfinite(entry.area)]
+    fits = [entry for entry in drawn if entry.area <= limits["area"].value]
+    for group, style, label in ((drawn, dict(color="0.75", s=10), "drawn, over the area limit"),
+                                (fits, dict(color="C0", s=12), "drawn, within the area limit")):
+        points = np.array([point(entry) for entry in group]).reshape(-1, 2)
+        axes.scatter(points[:, 0], points[:, 1], label=label, **style)
+    judged = [entry for entry in drawn if entry.monte]
+    if judged:
+        points = np.array([point(entry) for entry in judged])
+        axes.scatter(points[:, 0], points[:, 1], facecolors="none", edgecolors="C1", s=80, label="Monte Carlo run")
+    hold, write = point(chosen)
+    axes.scatter([hold], [write], marker="*", color="C3", s=200, label="chosen")
+    axes.axvline(limits["hold"].value, color="C3", linestyle="--", label=f"hold_snm limit {limits['hold'].value:g} mV")
+    axes.axhline(limits["write"].value, color="C2", linestyle="--",
+                 label=f"write_margin limit {limits['write'].value:g} mV")
+    axes.set_xlabel("nominal hold SNM at sf_cold, 0.4 V, crave's model with DIBL (mV)")
+    axes.set_ylabel("nominal write trip at fs_hot, 0.5 V, batched bench (mV)")
+    axes.set_title("crave8t sizing: write at fs_hot against hold at sf_cold")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    return Path(path)
+
+
+def table(header, rows):
+    """Return a reStructuredText list table"""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def shown(value, format=".1f"):
+    return f"{value:{format}}" if value is not None and math.isfinite(value) else "-"
+
+
+def sizes_text(candidate):
+    return ", ".join(f"{pair.replace('_', '-')} {w:g}/{l:g}" for pair, (w, l) in candidate.sizes.items()
+                     if pair != "read")
 
 
 def write_report(saved, path, command, commit):
-    """Write the sizing report from a saved search, and its plot beside it"""
-    raise SearchError("the report is not written yet")
+    """Write the sizing report from a saved search, with its plot and table of candidates beside it
+
+    command and commit are those of the run that writes the report. A saved search that
+    names its own run is cited with it.
+    """
+    corners, entries, reference, seconds, (run_command, run_commit) = load(saved)
+    if reference is None or not reference.monte:
+        raise SearchError(f"saved search {saved} has no Monte Carlo run of the reference cell")
+    limits_ = limits()
+    room = Room(reference.candidate, {key: figure.sigma for key, figure in reference.monte.items()})
+    chosen, met = choose(entries, reference, limits_)
+    path = Path(path)
+    plot = plot_trade(entries, chosen, limits_, corners, path.with_name(path.stem + "_trade.png"))
+    data = write_csv(entries, corners, path.with_name(path.stem + "_candidates.csv"))
+
+    drawn = [entry for entry in entries if math.isfinite(entry.area)]
+    fits = [entry for entry in drawn if entry.area <= limits_["area"].value]
+    screened = [entry for entry in drawn if meets(entry, "nominal", limits_, room, ("area", "hold", "write"))]
+    benched = [entry for entry in drawn if any(key[0] == "drv" for key in entry.nominal)]
+    ranked = rank(benched, "nominal", limits_, room)
+    judged = shortlisted(entries, reference)
+    refusals = {}
+    for entry in entries:
+        if not math.isfinite(entry.area):
+            refusals[entry.area_reason] = refusals.get(entry.area_reason, 0) + 1
+
+    lines = ["Joint sizing of crave8t", "=======================", "",
+             "This report was written by crave search. It chooses one set of latch sizes for crave8t that meets"
+             " hold_snm, drv, write_margin and area together at the seven locked corners, with the mismatch margin"
+             " of design review R8, and shows the trade between the write at fs_hot and the hold at sf_cold.", "",
+             (f"The search ran on commit {commit} with ``{command}``." if run_command == command else
+              f"The search ran on commit {run_commit} with ``{run_command}``, and this report was written from its"
+              f" saved table on commit {commit} with ``{command}``." if run_command else
+              f"This report was written from a saved table that does not name its run, on commit {commit} with"
+              f" ``{command}``.")
+             + f" The search took {seconds.get('total', math.nan) / 60:.0f} minutes.", "",
+             "How the search works", "--------------------", "",
+             "You give crave search a list of candidates, or it takes the study's grid. For each candidate it runs"
+             " these steps, and each step keeps fewer candidates.", "",
+             "1. It draws the cell with layout/crave8t.tcl at the candidate's sizes and reads the bounding box of the"
+             " written GDS, implants included, as the sign-off reads it. A candidate that the script refuses is"
+             " dropped.",
+             "2. It runs the 200-sample Monte Carlo of the committed cell at every corner. Its sigma of each row,"
+             " scaled by Pelgrom's law to the candidate's smallest latch gate, gives the room for mismatch,"
+             " 4.2 sigma.",
+             "3. It takes the nominal hold SNM at 0.4 V from crave's model with DIBL, and the nominal write trip at"
+             " 0.5 V from the batched write bench. It keeps the candidates that meet area, hold and write with room.",
+             "4. It runs the batched retention bench and the batched hold bench, nominal, on the kept candidates and"
+             f" on the nearest misses, up to {3 * max(1, len(judged) - 1)} in all, and ranks those that meet every"
+             " row with room by the sigmas that clear their limits.",
+             "5. It runs the 200-sample Monte Carlo on the best few of the ranking, and judges each row at mean minus"
+             " 4.2 sigma for hold and write and mean plus 4.2 sigma for drv.", "",
+             "Every figure is on the schematic, without parasitics. The batched benches hold many cells in one deck."
+             " The write batch sweeps Q and lets a high-gain source set each cell's WBL, because a shared WBL sweep"
+             " flips every cell where the first one flips. Its trip is the curve's turning point, which lies within"
+             " 1 mV of the write bench at tt and fs_hot (tests/test_batch.py).", "",
+             "Rows", "----", ""]
+    lines += table(["Row", "Figure", "Limit", "Judged here at"], [
+        ["hold_snm", "hold SNM at 0.4 V", f"at least {limits_['hold'].value:g} mV", "mean minus 4.2 sigma"],
+        ["drv", "retention voltage", f"at most {limits_['drv'].value:g} mV", "mean plus 4.2 sigma"],
+        ["write_margin", "write trip at 0.5 V", f"at least {limits_['write'].value:g} mV", "mean minus 4.2 sigma"],
+        ["area", "bounding box", f"at most {limits_['area'].value:g} um2", "drawn cell"]])
+
+    # Describe the candidates and what each step kept
+    lines += ["Candidates", "----------", "",
+              f"The grid has {len(entries)} candidates: pull-up W 0.42 um and L 0.25 to 0.40 um, pull-down W 0.42"
+              " to 0.84 um and L 0.15 to 0.50 um, and access W 0.70 to 2.00 um and L 0.30 to 0.50 um. The read"
+              " devices stay at 1.00/0.50. Every candidate's area and nominal figures by corner are in"
+              f" {data.name}, beside this report.", ""]
+    lines += table(["Step", "Candidates"], [
+        ["In the grid", str(len(entries))],
+        ["Drawn by the layout script", str(len(drawn))],
+        [f"Drawn within {limits_['area'].value:g} um2", str(len(fits))],
+        ["Meet area, hold and write nominally with room", str(len(screened))],
+        ["Given the retention and hold benches", str(len(benched))],
+        ["Meet every row nominally with room", str(len(ranked))],
+        ["Given the Monte Carlo, the committed cell included", str(len(judged))]])
+    if refusals:
+        lines += ["The layout script refused these candidates.", ""]
+        lines += [f"- {count} candidates: {reason}" for reason, count in sorted(refusals.items(), key=lambda item: -item[1])]
+        lines.append("")
+
+    # Show the trade
+    lines += ["The trade", "---------", "",
+              f".. image:: {plot.name}", "",
+              "Each dot is a drawn candidate, its nominal hold at sf_cold against its nominal write at fs_hot. The"
+              " dashed lines are the row limits. A candidate needs room beyond both lines for mismatch, about"
+              f" {room.of(reference.candidate)('hold', 'sf_cold'):.0f} mV of hold at sf_cold and"
+              f" {room.of(reference.candidate)('write', 'fs_hot'):.0f} mV of write at fs_hot for the committed cell's"
+              " gates, and more for smaller gates.", ""]
+
+    # List the best of the nominal ranking
+    shown_entries = (ranked or sorted(benched, key=lambda entry: -clearance(entry, "nominal", limits_, room)))[:12]
+    lines += ["Nominal figures", "---------------", "",
+              ("These are the best candidates that meet every row nominally with room, by the sigmas that clear"
+               " their limits." if ranked else
+               "No candidate meets every row nominally with room. These are the nearest, by the sigmas that clear"
+               " their limits."), "Each figure is the worst corner's, named beside it.", ""]
+    rows = []
+    for entry in shown_entries:
+        margins = worst(entry, "nominal", limits_)
+        cells = [sizes_text(entry.candidate), shown(entry.area, ".2f")]
+        for figure in ("hold", "drv", "write"):
+            corner = margins[figure][1]
+            cells.append(f"{shown(entry.nominal[figure, corner].value)} ({corner})")
+        cells.append(shown(clearance(entry, "nominal", limits_, room), ".2f"))
+        rows.append(cells)
+    lines += table(["Sizes (W/L um)", "Area (um2)", "Hold (mV)", "DRV (mV)", "Write (mV)", "Clears by (sigma)"], rows)
+
+    # Compare the equations with the hold bench
+    pairs = [(entry, corner.name) for entry in benched for corner in corners
+             if ("hold_bench", corner.name) in entry.nominal and math.isfinite(entry.nominal["hold", corner.name].value)
+             and math.isfinite(entry.nominal["hold_bench", corner.name].value)]
+    if pairs:
+        misses = [entry.nominal["hold", corner].value - entry.nominal["hold_bench", corner].value
+                  for entry, corner in pairs]
+        largest = max(range(len(misses)), key=lambda index: abs(misses[index]))
+        beyond = sum(abs(miss) > sizing.AGREEMENT_MV for miss in misses)
+        entry, corner = pairs[largest]
+        lines += ["Equations against the hold bench", "--------------------------------", "",
+                  f"On the {len(benched)} candidates given the hold bench, crave's model with DIBL meets the bench"
+                  f" within {sizing.AGREEMENT_MV:g} mV at {len(misses) - beyond} of {len(misses)} points. The largest"
+                  f" miss is {misses[largest]:+.1f} mV, for {sizes_text(entry.candidate)} at {corner}.", ""]
+
+    # Give the Monte Carlo of the shortlist
+    lines += ["Monte Carlo", "-----------", "",
+              "Each row is 200 samples at one corner, judged at mean minus 4.2 sigma for hold and write and mean"
+              " plus 4.2 sigma for drv. A sample that gave no figure fails its row.", ""]
+    for entry in judged:
+        label = "the committed cell" if entry is reference else "a candidate"
+        lines += [f"{sizes_text(entry.candidate)}, {label}, area {shown(entry.area, '.2f')} um2", ""]
+        rows = []
+        for corner in corners:
+            cells = [corner.name]
+            for figure in MISMATCH:
+                value = entry.monte.get((figure, corner.name))
+                if value is None:
+                    cells.append("-")
+                    continue
+                judged_value = value.judged(limits_[figure])
+                note = f", {value.failed} failed" if value.failed else ""
+                cells.append(f"{shown(value.value)} / {shown(value.sigma)} / {shown(judged_value)}{note}")
+            rows.append(cells)
+        lines += table(["Corner", "Hold mean / sigma / judged (mV)", "DRV mean / sigma / judged (mV)",
+                        "Write mean / sigma / judged (mV)"], rows)
+        verdict = "meets every row" if meets(entry, "monte", limits_) else "misses " + ", ".join(
+            f"{limits_[figure].row} at {corner} by {-margin:.1f} {'um2' if figure == 'area' else 'mV'}"
+            for figure, (margin, corner) in worst(entry, "monte", limits_).items() if margin < 0)
+        lines += [f"It {verdict}. It clears the mismatch rows by {shown(clearance(entry, 'monte', limits_), '.2f')}"
+                  " sigma at its worst.", ""]
+
+    # Name the choice
+    lines += ["Chosen sizes", "------------", ""]
+    lines += table(["Devices", "W/L (um)"], [
+        ["MPL, MPR", "{:g}/{:g}".format(*chosen.candidate.pull_up)],
+        ["MNL, MNR", "{:g}/{:g}".format(*chosen.candidate.pull_down)],
+        ["MAL, MAR", "{:g}/{:g}".format(*chosen.candidate.access)],
+        ["MRG, MRA", "{:g}/{:g}".format(*chosen.candidate.read)]])
+    if met:
+        lines += ["These sizes meet every row at mean plus or minus 4.2 sigma and clear the mismatch rows by the"
+                  " most sigmas of the Monte Carlo ranking.", ""]
+    else:
+        lines += ["No candidate of the Monte Carlo meets every row at mean plus or minus 4.2 sigma. These sizes fit"
+                  " the area, where any does, and clear the mismatch rows by the most sigmas, so they leave the"
+                  " smallest miss.", ""]
+    lines += ["What was not run", "----------------", "",
+              "The figures are on the schematic. The extracted cell at the chosen sizes is judged by signoff run"
+              " with 16 samples at mean plus or minus 3 sigma. The room for mismatch of the screen is an estimate"
+              " from Pelgrom's law, and only the Monte Carlo judges a candidate.", ""]
+    path.write_text("\n".join(lines))
+    return [path, plot, data]

@@ -171,3 +171,14 @@ def test_cells_must_be_named(tmp_path):
         batch.run_jobs([batch.Job("read", ["crave8t"], "tt", None, VDD, None, tmp_path, [batch.NETLIST])])
     with pytest.raises(batch.BatchError):
         batch.run_jobs([batch.Job("write", ["crave8t"], "tt", None, VDD, None, tmp_path, [tmp_path / "none"])])
+
+
+def test_failed_deck_counts_its_cells_as_failed(tmp_path, report):
+    # Give ngspice a cell with a device it has no model for
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt crave8t WWL WBL WBLB RWL RBL VDD VSS\nXMPL Q QB VDD VDD nosuchmodel L=0.25 W=0.42\n"
+                      ".ends\n")
+    job = batch.Job("write", [batch.CELL] * 2, "tt", None, VDD, None, tmp_path, [broken])
+    found = batch.run_jobs([job], workers=1, say=report)[0]
+    assert np.all(np.isnan(found.values)) and sorted(found.reasons) == [0, 1]
+    assert "deck failed" in found.reasons[0]

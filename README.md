@@ -81,6 +81,38 @@ The paper's closed-form VTC covers the pull-up and the pull-down. crave adds the
 
 Where a device's fit or the equations fail at one corner and supply, crave prints why, naming the device, the corner and the supply, and goes on with the other points. The table shows a dash for the missing figure with the reason below it, the CSV gives the reason in its note column, and agreement.txt and the report list the point as a row crave:agreement:MODEL/CORNER/VDD. A point where the hold bench finds only one stable state is marked no hold, because the cell keeps no data there. Its misses count the SNM as 0 mV, so the equations agree with it when they find no second state either.
 
+## Joint sizing
+
+`crave search` chooses the latch sizes that meet hold_snm, drv, write_margin and area together at the seven locked corners. It judges each mismatch row at mean minus 4.2 sigma (hold and write) or mean plus 4.2 sigma (drv) of a 200-sample Monte Carlo, the margin of design review R8, and the area on the bounding box that the layout script draws at the candidate's sizes.
+
+By default it searches the study's grid, pull-up 0.42 um wide and 0.25 to 0.40 um long, pull-down 0.42 to 0.84 um wide and 0.15 to 0.50 um long, and access device 0.70 to 2.00 um wide and 0.30 to 0.50 um long. It works in these steps, each on fewer candidates.
+
+| Step | Figures | Source |
+|---|---|---|
+| 1 | area | layout/crave8t.tcl run in Magic at the candidate's sizes, GDS bounding box read with KLayout |
+| 2 | sigma of every mismatch row at every corner | 200-sample Monte Carlo of the committed cell |
+| 3 | nominal hold SNM at 0.4 V, nominal write trip at 0.5 V | crave's model with DIBL, batched write bench |
+| 4 | nominal retention voltage, nominal hold SNM | batched drv and hold benches |
+| 5 | mean and sigma of every mismatch row at every corner | 200-sample Monte Carlo of the best three |
+
+Step 3 keeps a candidate that meets area, hold and write nominally with room for mismatch, 4.2 times the committed cell's sigma scaled by Pelgrom's law to the candidate's smallest latch gate. Step 4 ranks the candidates that meet every row with room by the least number of sigmas by which they clear their limits. The chosen sizes are the first of the Monte Carlo ranking, or, where no candidate meets every row, the one that fits the area and clears the mismatch rows by the most sigmas.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--candidates` | the grid | CSV with columns pull_up_w, pull_up_l, pull_down_w, pull_down_l, access_w and access_l in um |
+| `--corners` | all seven | locked corner names |
+| `--samples` | 200 | Monte Carlo samples a corner |
+| `--best` | 3 | candidates given the Monte Carlo, besides the committed cell |
+| `--seed` | 1 | seed of the first deck |
+| `--workers` | cores less one, at most 7 | parallel ngspice and Magic runs |
+| `--out` | build/search | folder for the saved search, search.json |
+| `--report` | none | also write the report, its trade plot and its table of candidates |
+| `--from` | none | write the report of a saved search without running one |
+
+crave refuses a candidate with a size that is not a number, is under the kit's minimum of 0.42 um width or 0.15 um length, or lies off the 0.005 um grid, and names the pair and the reason. The layout script refuses sizes it cannot draw, such as an access device less than 0.58 um wider than its pull-down, whose notch then has no room for the p-tap, and the search drops them. `make search` runs the whole grid and writes doc/reports/sizing.rst.
+
+The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines below its own coarse rise as the drv bench does. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
+
 ## Yield
 
 `crave yield` runs a short fixed-seed Monte Carlo of the hold butterfly, fits the source paper's tail model to the SNM-high samples, and predicts low quantiles and yield. The model takes the SNM as the smaller of two like lobes, so F_SNM(x) = 1 - (1 - F_high(x))^2 with F_high normal (Calhoun and Chandrakasan, "Analyzing Static Noise Margin for Sub-threshold SRAM in 65nm CMOS", section "Modeling PDF for Mismatch"). crave puts 20 cells in each deck, each on its own forcing resistors, because every ngspice run spends seconds loading the kit's models.
