@@ -157,13 +157,12 @@ def search_(arguments):
         candidates = [reference] + candidates
     sizing.ensure_built()
     run = search.Search(candidates, corners, out, arguments.workers, arguments.kit, command=command, commit=commit)
-    chosen = run.run(reference, arguments.best, arguments.samples, arguments.seed)
+    chosen, met = run.run(reference, arguments.best, arguments.samples, arguments.seed, arguments.reuse)
 
     # Print the verdict and write the report
-    if chosen is None:
+    if not met:
         print("crave search: no candidate meets every row at mean plus or minus 4.2 sigma")
-    else:
-        print(f"crave search: chosen {chosen.candidate.name}, area {chosen.area:.3f} um2")
+    print(f"crave search: chosen {chosen.candidate.name}, area {chosen.area:.3f} um2")
     written = [out / "search.json"]
     if arguments.report:
         written += search.write_report(out / "search.json", arguments.report, command, commit)
@@ -224,6 +223,8 @@ def parser():
     command.add_argument("--workers", type=int, default=None, help="parallel runs (default: cores less one, at most 7)")
     command.add_argument("--kit", default="sky130", help="process kit (default sky130)")
     command.add_argument("--report", default=None, help="also write the study as a reStructuredText report")
+    command.add_argument("--reuse", default=None,
+                         help="take the figures of a saved search (its search.json) for the same candidates")
     command.add_argument("--from", dest="saved", default=None,
                          help="write the report of a saved search (its search.json) without running one")
     command.set_defaults(run=search_)

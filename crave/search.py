@@ -33,7 +33,7 @@ KINDS = {"pull_up": "pfet", "pull_down": "nfet", "access": "nfet"}
 
 # Candidate grid of the study, W and L in um
 GRID = {
-    "pull_up": ((0.42,), (0.25, 0.30, 0.35, 0.40)),
+    "pull_up": ((0.42,), (0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40)),
     "pull_down": ((0.42, 0.63, 0.84), (0.15, 0.20, 0.25, 0.30, 0.40, 0.50)),
     "access": ((0.70, 1.00, 1.50, 2.00), (0.30, 0.40, 0.50)),
 }
@@ -359,6 +359,10 @@ class Search:
 
     def holds(self, entries):
         """Take the nominal hold SNM at 0.4 V of each candidate from the equations"""
+        entries = [entry for entry in entries if not all(("hold", corner.name) in entry.nominal
+                                                          for corner in self.corners)]
+        if not entries:
+            return
         candidates = [entry.candidate for entry in entries]
         devices = devices_of(candidates)
         for corner in self.corners:
@@ -372,6 +376,9 @@ class Search:
 
     def benches(self, kind, entries):
         """Run the batched hold, write or retention bench on each candidate, nominal, at every corner"""
+        key = "hold_bench" if kind == "hold" else kind
+        entries = [entry for entry in entries if not all((key, corner.name) in entry.nominal
+                                                          for corner in self.corners)]
         if not entries:
             return
         netlist, names = cell_netlist([entry.candidate for entry in entries], sizing.NETLIST,
@@ -384,12 +391,13 @@ class Search:
         for corner in self.corners:
             joined = batch.join([next(found) for _ in decks])
             for index, entry in enumerate(entries):
-                key = "hold_bench" if kind == "hold" else kind
                 entry.nominal[key, corner.name] = Figure(joined.values[index], reason=joined.reasons.get(index, ""))
         self.say(f"  ran the {kind} bench on {len(entries)} candidates at {len(self.corners)} corners")
 
     def monte_carlo(self, entry, samples=SAMPLES, seed=1):
         """Run the batched Monte Carlo of every mismatch row at every corner on one candidate"""
+        if all((kind, corner.name) in entry.monte for kind in MISMATCH for corner in self.corners):
+            return
         folder = self.out / "monte" / entry.candidate.name
         folder.mkdir(parents=True, exist_ok=True)
         netlist = sizing.rewrite(sizing.NETLIST, entry.candidate.sizes, folder / "crave8t.spice")
@@ -410,10 +418,17 @@ class Search:
                 f"{kind} mean {entry.monte[kind, corner.name].value:.1f} sigma "
                 f"{entry.monte[kind, corner.name].sigma:.1f} mV" for kind in MISMATCH))
 
-    def run(self, reference, best=3, samples=SAMPLES, seed=1):
-        """Run the whole search and return the chosen entry, or None when no candidate meets every row"""
+    def run(self, reference, best=3, samples=SAMPLES, seed=1, reuse=None):
+        """Run the whole search and return the chosen entry and whether it meets every row
+
+        reuse names a saved search whose figures stand for the same candidates, so that a
+        step runs only where a figure is missing. Its Monte Carlo figures stand only where
+        they hold the same number of samples.
+        """
         started = time.monotonic()
         self.say(f"crave search: {len(self.entries)} candidates, {len(self.corners)} corners, {self.workers} workers")
+        if reuse:
+            self.reuse(reuse, samples)
         self.timed("area", self.areas, self.entries)
         self.save(self.out / "search.json")
         drawn = [entry for entry in self.entries if math.isfinite(entry.area)]
@@ -427,45 +442,50 @@ class Search:
         room = Room(reference, {key: figure.sigma for key, figure in self.reference.monte.items()})
         self.save(self.out / "search.json")
 
-        # Screen on area, hold and write, then run the retention bench on what is left
+        # Screen on hold and write, then run the retention and hold benches on the nearest
         self.say("crave search: nominal hold from the equations and write from the batched bench")
         self.timed("hold", self.holds, drawn)
+        self.save(self.out / "search.json")
         self.timed("write", self.benches, "write", drawn)
-        first = ("area", "hold", "write")
-        screened = [entry for entry in drawn if meets(entry, "nominal", self.limits, room, first)]
+        self.save(self.out / "search.json")
+        screened = [entry for entry in drawn if meets(entry, "nominal", self.limits, room, ("area", "hold", "write"))]
         self.say(f"crave search: {len(screened)} of {len(drawn)} candidates meet area, hold and write with room")
-
-        # Keep the nearest misses too, so that the Monte Carlo has a shortlist even when nothing passes
-        nearest = sorted(drawn, key=lambda entry: (not meets(entry, "nominal", self.limits, None, ("area",)),
-                                                   -clearance(entry, "nominal", self.limits, room, ("hold", "write"))))
+        nearest = sorted(drawn, key=lambda entry: -clearance(entry, "nominal", self.limits, room, ("hold", "write")))
         kept = screened + [entry for entry in nearest if entry not in screened][:max(0, 3 * best - len(screened))]
         self.timed("drv", self.benches, "drv", kept)
         self.timed("hold_bench", self.benches, "hold", kept)
         self.save(self.out / "search.json")
-        self.room = room
         self.ranked = rank(kept, "nominal", self.limits, room)
-        self.nearest = sorted(kept, key=lambda entry: (not meets(entry, "nominal", self.limits, None, ("area",)),
-                                                       -clearance(entry, "nominal", self.limits, room)))
         self.say(f"crave search: {len(self.ranked)} candidates meet every row nominally with room for mismatch")
 
         # Judge the best few on the Monte Carlo at mean plus or minus 4.2 sigma
-        shortlist = []
-        for entry in self.ranked + self.nearest:
-            if entry is not self.reference and all(entry is not other for other in shortlist):
-                shortlist.append(entry)
-        shortlist = shortlist[:best]
+        required = kept_rows(self.reference, self.limits)
+        shortlist = self.ranked + [entry for entry in order(kept, "nominal", self.limits, required, room)
+                                   if entry not in self.ranked]
+        shortlist = [entry for entry in shortlist if entry is not self.reference][:best]
         for entry in shortlist:
             self.say(f"crave search: Monte Carlo of {entry.candidate.name}")
             self.timed("monte", self.monte_carlo, entry, samples, seed)
             self.save(self.out / "search.json")
-        judged = [entry for entry in [self.reference] + shortlist if entry.monte]
-        self.met = rank(judged, "monte", self.limits)
-        self.closest = sorted(judged, key=lambda entry: (not meets(entry, "monte", self.limits, None, ("area",)),
-                                                         -clearance(entry, "monte", self.limits)))
-        self.seconds["total"] = time.monotonic() - started
+        chosen, met = choose(self.entries, self.reference, self.limits)
+        self.seconds["total"] = self.seconds.get("total", 0.0) + time.monotonic() - started
         self.save(self.out / "search.json")
-        return self.met[0] if self.met else None
+        return chosen, met
 
+    def reuse(self, path, samples):
+        """Take the figures of a saved search for the same candidates"""
+        _, saved, _, seconds, _ = load(path)
+        by_name = {entry.candidate.name: entry for entry in saved}
+        taken = 0
+        for entry in self.entries:
+            old = by_name.get(entry.candidate.name)
+            if old is None:
+                continue
+            entry.nominal.update(old.nominal)
+            entry.monte.update({key: value for key, value in old.monte.items() if value.count == samples})
+            taken += 1
+        self.seconds = {step: value for step, value in seconds.items()}
+        self.say(f"crave search: took the figures of {taken} candidates from {path}")
 
     def save(self, path):
         """Write every entry with its figures as JSON, so that the report can be written again"""
@@ -514,19 +534,33 @@ def shortlisted(entries, reference):
     return [reference] + [entry for entry in entries if entry.monte and entry is not reference]
 
 
+def kept_rows(reference, limits):
+    """Return the mismatch rows that the reference cell meets at mean plus or minus 4.2 sigma"""
+    return tuple(figure for figure in MISMATCH if meets(reference, "monte", limits, None, (figure,)))
+
+
+def order(entries, kind, limits, required, room=None):
+    """Order entries that keep the required rows by the sigmas that clear the mismatch rows, then by area
+
+    These are the best misses where no entry meets every row. An entry that gives up a row
+    that the committed cell meets is left out, because a met row must stay met.
+    """
+    kept = [entry for entry in entries if meets(entry, kind, limits, room, required)]
+    return sorted(kept, key=lambda entry: (-clearance(entry, kind, limits, room), entry.area))
+
+
 def choose(entries, reference, limits):
     """Return the chosen entry and whether it meets every row at mean plus or minus 4.2 sigma
 
     The first of the Monte Carlo ranking is chosen. Where no candidate meets every row, the
-    one that fits the area and clears the mismatch rows by the most sigmas is chosen.
+    one that keeps the rows the committed cell meets and clears the mismatch rows by the
+    most sigmas is chosen, the smaller one where two clear them alike.
     """
     judged = shortlisted(entries, reference)
     met = rank(judged, "monte", limits)
     if met:
         return met[0], True
-    closest = sorted(judged, key=lambda entry: (not meets(entry, "monte", limits, None, ("area",)),
-                                                -clearance(entry, "monte", limits)))
-    return closest[0], False
+    return order(judged, "monte", limits, kept_rows(reference, limits))[0], False
 
 
 def write_csv(entries, corners, path):
@@ -655,11 +689,14 @@ def write_report(saved, path, command, commit):
              " 4.2 sigma.",
              "3. It takes the nominal hold SNM at 0.4 V from crave's model with DIBL, and the nominal write trip at"
              " 0.5 V from the batched write bench. It keeps the candidates that meet area, hold and write with room.",
-             "4. It runs the batched retention bench and the batched hold bench, nominal, on the kept candidates and"
-             f" on the nearest misses, up to {3 * max(1, len(judged) - 1)} in all, and ranks those that meet every"
-             " row with room by the sigmas that clear their limits.",
+             "4. It runs the batched retention bench and the batched hold bench, nominal, on the kept candidates."
+             " Where fewer than three times the shortlist are kept, it adds the nearest misses by the sigmas that"
+             " clear hold and write. It ranks the candidates that meet every row with room by the sigmas that clear"
+             " their limits.",
              "5. It runs the 200-sample Monte Carlo on the best few of the ranking, and judges each row at mean minus"
-             " 4.2 sigma for hold and write and mean plus 4.2 sigma for drv.", "",
+             " 4.2 sigma for hold and write and mean plus 4.2 sigma for drv. Where the ranking is short, the best"
+             " few come from the candidates that keep the rows the committed cell meets, by the sigmas that clear"
+             " the mismatch rows.", "",
              "Every figure is on the schematic, without parasitics. The batched benches hold many cells in one deck."
              " The write batch sweeps Q and lets a high-gain source set each cell's WBL, because a shared WBL sweep"
              " flips every cell where the first one flips. Its trip is the curve's turning point, which lies within"
@@ -673,7 +710,8 @@ def write_report(saved, path, command, commit):
 
     # Describe the candidates and what each step kept
     lines += ["Candidates", "----------", "",
-              f"The grid has {len(entries)} candidates: pull-up W 0.42 um and L 0.25 to 0.40 um, pull-down W 0.42"
+              f"The grid has {len(entries)} candidates: pull-up W 0.42 um and L 0.25 to 0.40 um in steps of"
+              " 0.025 um, pull-down W 0.42"
               " to 0.84 um and L 0.15 to 0.50 um, and access W 0.70 to 2.00 um and L 0.30 to 0.50 um. The read"
               " devices stay at 1.00/0.50. Every candidate's area and nominal figures by corner are in"
               f" {data.name}, beside this report.", ""]
@@ -766,13 +804,16 @@ def write_report(saved, path, command, commit):
         ["MNL, MNR", "{:g}/{:g}".format(*chosen.candidate.pull_down)],
         ["MAL, MAR", "{:g}/{:g}".format(*chosen.candidate.access)],
         ["MRG, MRA", "{:g}/{:g}".format(*chosen.candidate.read)]])
+    required = kept_rows(reference, limits_)
     if met:
         lines += ["These sizes meet every row at mean plus or minus 4.2 sigma and clear the mismatch rows by the"
                   " most sigmas of the Monte Carlo ranking.", ""]
     else:
-        lines += ["No candidate of the Monte Carlo meets every row at mean plus or minus 4.2 sigma. These sizes fit"
-                  " the area, where any does, and clear the mismatch rows by the most sigmas, so they leave the"
-                  " smallest miss.", ""]
+        lines += ["No candidate of the Monte Carlo meets every row at mean plus or minus 4.2 sigma. The committed"
+                  " cell meets " + (", ".join(limits_[figure].row for figure in required) or "no mismatch row")
+                  + ", and a met row must stay met. Of the candidates that keep "
+                  + ("it" if len(required) == 1 else "them") + ", these sizes clear the mismatch rows by the most"
+                  " sigmas, so they leave the smallest miss.", ""]
     lines += ["What was not run", "----------------", "",
               "The figures are on the schematic. The extracted cell at the chosen sizes is judged by signoff run"
               " with 16 samples at mean plus or minus 3 sigma. The room for mismatch of the screen is an estimate"

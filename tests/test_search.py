@@ -158,7 +158,7 @@ def test_missing_candidate_file_or_limits_fail(tmp_path):
 
 def test_grid_spans_the_study():
     candidates = search.grid()
-    assert len(candidates) == 4 * 18 * 12
+    assert len(candidates) == 7 * 18 * 12
     assert min(item.pull_up[1] for item in candidates) == 0.25 and max(item.pull_up[1] for item in candidates) == 0.40
     assert {item.access[0] for item in candidates} == {0.70, 1.00, 1.50, 2.00}
 
@@ -168,3 +168,43 @@ def test_clearance_against_hand_calculation(limits):
     assert search.clearance(made, "monte", limits) == pytest.approx(5.0)
     made.monte["write", "fs_hot"] = search.Figure(80.0, 10.0, 200)
     assert search.clearance(made, "monte", limits) == pytest.approx(3.0)
+
+
+def test_choice_keeps_the_rows_the_committed_cell_meets(limits):
+    # Miss the write row in all three, one giving up the hold row for a better write
+    reference = entry(0.25, write=(60.0, 9.0))
+    keeps = entry(0.30, write=(80.0, 9.0))
+    gives_up = entry(0.35, corner="sf_cold", hold=(55.0, 9.0))
+    gives_up.monte["write", "fs_hot"] = search.Figure(95.0, 9.0, 200)
+    assert search.kept_rows(reference, limits) == ("hold", "drv")
+    for entries in ([reference, keeps, gives_up], [reference, gives_up, keeps]):
+        assert search.choose(entries, reference, limits) == (keeps, False)
+
+
+def test_choice_takes_the_smaller_of_two_alike(limits):
+    reference = entry(0.25, write=(60.0, 9.0))
+    small, large = entry(0.30, area=11.0, write=(80.0, 9.0)), entry(0.35, area=13.0, write=(80.0, 9.0))
+    for entries in ([reference, small, large], [reference, large, small]):
+        assert search.choose(entries, reference, limits) == (small, False)
+
+
+def test_choice_of_a_candidate_that_meets_every_row(limits):
+    reference = entry(0.25, write=(60.0, 9.0))
+    good = entry(0.40)
+    assert search.choose([reference, good], reference, limits) == (good, True)
+
+
+def test_reuse_takes_figures_of_the_same_candidates(tmp_path, report):
+    # Save a search with one judged candidate, then reuse it at 200 samples and at 20
+    corners = [search.sizing.Corner("fs_hot", "fs", 85.0)]
+    made = entry(0.30)
+    first = search.Search([made.candidate], corners, tmp_path, workers=1, say=report)
+    first.entries = [made]
+    first.reference = made
+    saved = first.save(tmp_path / "search.json")
+    other = search.candidate({"pull_up": (0.42, 0.35), "pull_down": (0.84, 0.30), "access": (1.50, 0.30)})
+    for samples, taken in ((200, 6), (20, 0)):
+        again = search.Search([other, made.candidate], corners, tmp_path, workers=1, say=report)
+        again.reuse(saved, samples)
+        assert again.entries[0].nominal == {} and again.entries[0].monte == {}
+        assert len(again.entries[1].nominal) == 6 and len(again.entries[1].monte) == taken

@@ -85,7 +85,7 @@ Where a device's fit or the equations fail at one corner and supply, crave print
 
 `crave search` chooses the latch sizes that meet hold_snm, drv, write_margin and area together at the seven locked corners. It judges each mismatch row at mean minus 4.2 sigma (hold and write) or mean plus 4.2 sigma (drv) of a 200-sample Monte Carlo, the margin of design review R8, and the area on the bounding box that the layout script draws at the candidate's sizes.
 
-By default it searches the study's grid, pull-up 0.42 um wide and 0.25 to 0.40 um long, pull-down 0.42 to 0.84 um wide and 0.15 to 0.50 um long, and access device 0.70 to 2.00 um wide and 0.30 to 0.50 um long. It works in these steps, each on fewer candidates.
+By default it searches the study's grid, pull-up 0.42 um wide and 0.25 to 0.40 um long in steps of 0.025 um, pull-down 0.42 to 0.84 um wide and 0.15 to 0.50 um long, and access device 0.70 to 2.00 um wide and 0.30 to 0.50 um long. It works in these steps, each on fewer candidates.
 
 | Step | Figures | Source |
 |---|---|---|
