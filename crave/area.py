@@ -113,7 +113,7 @@ def cell_area(sizes, folder, script=SCRIPT, kit="sky130A"):
 
     The area is the bounding box of the written GDS, implants included, as the sign-off
     reads it. Nothing here checks the drawn cell against the rules, which the sign-off's
-    drc does, and the script draws a clean cell only near its committed lengths.
+    drc does.
     """
     sizes = check_sizes(sizes)
     if shutil.which("magic") is None:

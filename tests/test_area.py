@@ -101,16 +101,26 @@ def test_kit_minimum_and_grid(pair, committed, report):
         report(f"{size}: {error.value}")
 
 
-def test_access_narrower_than_pull_down_refused(committed, tmp_path, report):
-    reason = refused({**committed, "access": (0.80, 0.30)}, tmp_path, report)
-    assert "the access width 0.800 um is under the pull-down width 0.840 um" in reason
+def test_narrow_access_draws_with_the_tap_beside_the_read_stack(committed, tmp_path, report):
+    # Draw access devices down to 0.70 um, the p-tap then moving from the notch beside MNR to the read stack
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        notch, stack, narrower = pool.map(lambda sizes: area.cell_area({**committed, **sizes}, tmp_path), [
+            {"access": (1.00, 0.30), "pull_down": (0.42, 0.30)},
+            {"access": (0.995, 0.30), "pull_down": (0.42, 0.30)},
+            {**NOTCHED, "access": (0.80, 0.30), "pull_down": (0.84, 0.30)}])
+    report(f"access 1.00: {notch.width_um:.3f} um wide, access 0.995: {stack.width_um:.3f} um, "
+           f"access 0.80 beside a 0.84 pull-down: {narrower.width_um:.3f} um")
+
+    # Pay 0.305 um of width for the tap at the read stack, less two access columns 0.005 um narrower
+    assert stack.width_um - notch.width_um == pytest.approx(0.305 - 2 * 0.005, abs=1e-6)
+    assert narrower.area_um2 > 0
 
 
-def test_p_tap_notch_limit(committed, tmp_path, report):
-    notch = "the notch beside MNR is too narrow for the p-tap, make the access device at least 0.580 um wider"
-    assert area.cell_area({**committed, **SMALLER}, tmp_path).area_um2 > 0
-    assert notch in refused({**committed, **SMALLER, "access": (0.995, 0.30)}, tmp_path, report)
-    assert notch in refused({**committed, **NOTCHED}, tmp_path, report)
+def test_smallest_candidate(committed, tmp_path, report):
+    found = area.cell_area({**committed, **NOTCHED}, tmp_path)
+    report(f"access 0.70/0.30, pull-down 0.42/0.15: {found.width_um:.3f} x {found.height_um:.3f} um, "
+           f"{found.area_um2:.4f} um2")
+    assert (found.width_um, found.height_um) == (pytest.approx(6.435, abs=1e-6), pytest.approx(1.75, abs=1e-6))
 
 
 def test_smaller_candidate(committed, tmp_path, report):
