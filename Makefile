@@ -53,9 +53,11 @@ study: all
 	$(PYTHON) -m crave.cli size --corners tt,ss,ff,sf,fs,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot \
 	  --supplies 0.3:0.6:0.05 --vdd 0.35 --workers 3 --out build/study --report doc/reports/retention_sizing.rst
 
-# Search the latch sizes over the study's grid, with the 200-sample Monte Carlo on the best three
+# Search the latch sizes over the candidates of the sizing run, with the 200-sample Monte Carlo on the best two
 search: all
-	$(PYTHON) -m crave.cli search --samples 200 --best 3 --out build/search --report doc/reports/sizing.rst
+	$(PYTHON) studies/sizing_candidates.py
+	$(PYTHON) -m crave.cli search --candidates studies/sizing_candidates.csv --samples 200 --best 2 \
+	  --out build/search --report doc/reports/sizing.rst
 
 # Rerun the mismatch rows on the extracted cell with its devices in a permuted order, after a sign-off run
 permuted: all
