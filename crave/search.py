@@ -540,21 +540,29 @@ def kept_rows(reference, limits):
 
 
 def order(entries, kind, limits, required, room=None):
-    """Order entries that keep the required rows by the sigmas that clear the mismatch rows, then by area
+    """Order the best misses, where no entry meets every row
 
-    These are the best misses where no entry meets every row. An entry that gives up a row
-    that the committed cell meets is left out, because a met row must stay met.
+    An entry that gives up a row that the committed cell meets is left out, because a met
+    row must stay met. Entries that meet every mismatch row come first, the smallest first,
+    since only the area is left to them. The others follow by the sigmas that clear the
+    mismatch rows, and the smaller of two that clear them alike comes first.
     """
     kept = [entry for entry in entries if meets(entry, kind, limits, room, required)]
-    return sorted(kept, key=lambda entry: (-clearance(entry, kind, limits, room), entry.area))
+
+    def key(entry):
+        clears = clearance(entry, kind, limits, room)
+        if meets(entry, kind, limits, room, MISMATCH):
+            return (0, entry.area, -clears)
+        return (1, -clears, entry.area)
+
+    return sorted(kept, key=key)
 
 
 def choose(entries, reference, limits):
     """Return the chosen entry and whether it meets every row at mean plus or minus 4.2 sigma
 
     The first of the Monte Carlo ranking is chosen. Where no candidate meets every row, the
-    one that keeps the rows the committed cell meets and clears the mismatch rows by the
-    most sigmas is chosen, the smaller one where two clear them alike.
+    first of the best misses is chosen (see order).
     """
     judged = shortlisted(entries, reference)
     met = rank(judged, "monte", limits)
@@ -695,8 +703,9 @@ def write_report(saved, path, command, commit):
              " their limits.",
              "5. It runs the 200-sample Monte Carlo on the best few of the ranking, and judges each row at mean minus"
              " 4.2 sigma for hold and write and mean plus 4.2 sigma for drv. Where the ranking is short, the best"
-             " few come from the candidates that keep the rows the committed cell meets, by the sigmas that clear"
-             " the mismatch rows.", "",
+             " few come from the candidates that keep the rows the committed cell meets. Those that meet every"
+             " mismatch row with room come first, the smallest first, and the others follow by the sigmas that"
+             " clear the mismatch rows.", "",
              "Every figure is on the schematic, without parasitics. The batched benches hold many cells in one deck."
              " The write batch sweeps Q and lets a high-gain source set each cell's WBL, because a shared WBL sweep"
              " flips every cell where the first one flips. Its trip is the curve's turning point, which lies within"
@@ -811,9 +820,11 @@ def write_report(saved, path, command, commit):
     else:
         lines += ["No candidate of the Monte Carlo meets every row at mean plus or minus 4.2 sigma. The committed"
                   " cell meets " + (", ".join(limits_[figure].row for figure in required) or "no mismatch row")
-                  + ", and a met row must stay met. Of the candidates that keep "
-                  + ("it" if len(required) == 1 else "them") + ", these sizes clear the mismatch rows by the most"
-                  " sigmas, so they leave the smallest miss.", ""]
+                  + ", and a met row must stay met. "
+                  + ("These sizes meet every mismatch row and are the smallest of the candidates that do, so only"
+                     " the area row is left open." if meets(chosen, "monte", limits_, None, MISMATCH) else
+                     "Of the candidates that keep " + ("it" if len(required) == 1 else "them") + ", these sizes"
+                     " clear the mismatch rows by the most sigmas, so they leave the smallest miss."), ""]
     lines += ["What was not run", "----------------", "",
               "The figures are on the schematic. The extracted cell at the chosen sizes is judged by signoff run"
               " with 16 samples at mean plus or minus 3 sigma. The room for mismatch of the screen is an estimate"

@@ -181,7 +181,7 @@ def test_choice_keeps_the_rows_the_committed_cell_meets(limits):
         assert search.choose(entries, reference, limits) == (keeps, False)
 
 
-def test_choice_takes_the_smaller_of_two_alike(limits):
+def test_choice_takes_the_smaller_of_two_that_clear_alike(limits):
     reference = entry(0.25, write=(60.0, 9.0))
     small, large = entry(0.30, area=11.0, write=(80.0, 9.0)), entry(0.35, area=13.0, write=(80.0, 9.0))
     for entries in ([reference, small, large], [reference, large, small]):
@@ -208,3 +208,12 @@ def test_reuse_takes_figures_of_the_same_candidates(tmp_path, report):
         again.reuse(saved, samples)
         assert again.entries[0].nominal == {} and again.entries[0].monte == {}
         assert len(again.entries[1].nominal) == 6 and len(again.entries[1].monte) == taken
+
+
+def test_choice_takes_the_smallest_that_meets_the_mismatch_rows(limits):
+    # Miss only the area in two, and the write row too in a third that is smaller still
+    reference = entry(0.25, area=13.0, write=(60.0, 9.0))
+    robust, small = entry(0.30, area=15.0, write=(150.0, 9.0)), entry(0.35, area=13.5, write=(90.0, 9.0))
+    smallest = entry(0.40, area=12.5, write=(80.0, 9.0))
+    for entries in ([reference, robust, small, smallest], [reference, smallest, small, robust]):
+        assert search.choose(entries, reference, limits) == (small, False)
