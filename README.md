@@ -93,9 +93,11 @@ By default it searches the study's grid, pull-up 0.42 um wide and 0.25 to 0.40 u
 | 2 | sigma of every mismatch row at every corner | 200-sample Monte Carlo of the committed cell |
 | 3 | nominal hold SNM at 0.4 V, nominal write trip at 0.5 V | crave's model with DIBL, batched write bench |
 | 4 | nominal retention voltage, nominal hold SNM | batched drv and hold benches |
-| 5 | mean and sigma of every mismatch row at every corner | 200-sample Monte Carlo of the best three |
+| 5 | mean and sigma of every mismatch row at every corner | 200-sample Monte Carlo of the best few |
 
-Step 3 keeps a candidate that meets area, hold and write nominally with room for mismatch, 4.2 times the committed cell's sigma scaled by Pelgrom's law to the candidate's smallest latch gate. Step 4 ranks the candidates that meet every row with room by the least number of sigmas by which they clear their limits. The chosen sizes are the first of the Monte Carlo ranking, or, where no candidate meets every row, the one that fits the area and clears the mismatch rows by the most sigmas.
+Step 3 keeps a candidate that meets area, hold and write nominally with room for mismatch, 4.2 times the committed cell's sigma scaled by Pelgrom's law to the candidate's smallest latch gate. Step 4 ranks the candidates that meet every row with room by the least number of sigmas by which they clear their limits. The chosen sizes are the first of the Monte Carlo ranking.
+
+Where no candidate meets every row, crave keeps only the candidates that meet the rows the committed cell meets, because a met row must stay met. Of those, the smallest that meets every mismatch row comes first, and then the others by the sigmas that clear the mismatch rows. The shortlist of step 5 and the choice follow the same order.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -103,13 +105,16 @@ Step 3 keeps a candidate that meets area, hold and write nominally with room for
 | `--corners` | all seven | locked corner names |
 | `--samples` | 200 | Monte Carlo samples a corner |
 | `--best` | 3 | candidates given the Monte Carlo, besides the committed cell |
+| `--reuse` | none | take the figures of a saved search for the same candidates, so that only missing figures are run |
 | `--seed` | 1 | seed of the first deck |
 | `--workers` | cores less one, at most 7 | parallel ngspice and Magic runs |
 | `--out` | build/search | folder for the saved search, search.json |
 | `--report` | none | also write the report, its trade plot and its table of candidates |
 | `--from` | none | write the report of a saved search without running one |
 
-crave refuses a candidate with a size that is not a number, is under the kit's minimum of 0.42 um width or 0.15 um length, or lies off the 0.005 um grid, and names the pair and the reason. The layout script refuses sizes it cannot draw, such as an access device less than 0.58 um wider than its pull-down, whose notch then has no room for the p-tap, and the search drops them. `make search` runs the whole grid and writes doc/reports/sizing.rst.
+crave refuses a candidate with a size that is not a number, is under the kit's minimum of 0.42 um width or 0.15 um length, or lies off the 0.005 um grid, and names the pair and the reason. The search drops a candidate that the layout script refuses to draw. The script draws every candidate of the grid. Where the access device is less than 0.58 um wider than its pull-down, the notch beside MNR has no room for the p-tap, which then moves to the end of the read stack at a cost of 0.305 um of width.
+
+`make search` runs the sizing run of doc/reports/sizing.rst. Its candidates, written by studies/sizing_candidates.py, are the grid's candidates whose access device is at least 0.58 um wider than the pull-down, the ones that the layout script drew when the run began. It gives the Monte Carlo to the best two.
 
 The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines below its own coarse rise as the drv bench does. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
 
