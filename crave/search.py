@@ -450,7 +450,7 @@ class Search:
         self.save(self.out / "search.json")
         screened = [entry for entry in drawn if meets(entry, "nominal", self.limits, room, ("area", "hold", "write"))]
         self.say(f"crave search: {len(screened)} of {len(drawn)} candidates meet area, hold and write with room")
-        nearest = sorted(drawn, key=lambda entry: -clearance(entry, "nominal", self.limits, room, ("hold", "write")))
+        nearest = order(drawn, "nominal", self.limits, ("hold",), room, ("hold", "write"))
         kept = screened + [entry for entry in nearest if entry not in screened][:max(0, 3 * best - len(screened))]
         self.timed("drv", self.benches, "drv", kept)
         self.timed("hold_bench", self.benches, "hold", kept)
@@ -539,19 +539,19 @@ def kept_rows(reference, limits):
     return tuple(figure for figure in MISMATCH if meets(reference, "monte", limits, None, (figure,)))
 
 
-def order(entries, kind, limits, required, room=None):
+def order(entries, kind, limits, required, room=None, figures=MISMATCH):
     """Order the best misses, where no entry meets every row
 
-    An entry that gives up a row that the committed cell meets is left out, because a met
-    row must stay met. Entries that meet every mismatch row come first, the smallest first,
-    since only the area is left to them. The others follow by the sigmas that clear the
-    mismatch rows, and the smaller of two that clear them alike comes first.
+    An entry that gives up a required row, one that the committed cell meets, is left out,
+    because a met row must stay met. Entries that meet every row of figures come first,
+    the smallest first, since only the area is left to them. The others follow by the
+    sigmas that clear those rows, and the smaller of two that clear them alike comes first.
     """
     kept = [entry for entry in entries if meets(entry, kind, limits, room, required)]
 
     def key(entry):
-        clears = clearance(entry, kind, limits, room)
-        if meets(entry, kind, limits, room, MISMATCH):
+        clears = clearance(entry, kind, limits, room, figures)
+        if meets(entry, kind, limits, room, figures):
             return (0, entry.area, -clears)
         return (1, -clears, entry.area)
 
@@ -698,9 +698,9 @@ def write_report(saved, path, command, commit):
              "3. It takes the nominal hold SNM at 0.4 V from crave's model with DIBL, and the nominal write trip at"
              " 0.5 V from the batched write bench. It keeps the candidates that meet area, hold and write with room.",
              "4. It runs the batched retention bench and the batched hold bench, nominal, on the kept candidates."
-             " Where fewer than three times the shortlist are kept, it adds the nearest misses by the sigmas that"
-             " clear hold and write. It ranks the candidates that meet every row with room by the sigmas that clear"
-             " their limits.",
+             " Where fewer than three times the shortlist are kept, it adds the nearest misses, first the smallest"
+             " that meet hold and write with room and then the others by the sigmas that clear hold and write. It"
+             " ranks the candidates that meet every row with room by the sigmas that clear their limits.",
              "5. It runs the 200-sample Monte Carlo on the best few of the ranking, and judges each row at mean minus"
              " 4.2 sigma for hold and write and mean plus 4.2 sigma for drv. Where the ranking is short, the best"
              " few come from the candidates that keep the rows the committed cell meets. Those that meet every"
