@@ -685,7 +685,10 @@ def write_report(saved, path, command, commit):
               f" saved table on commit {commit} with ``{command}``." if run_command else
               f"This report was written from a saved table that does not name its run, on commit {commit} with"
               f" ``{command}``.")
-             + f" The search took {seconds.get('total', math.nan) / 60:.0f} minutes.", "",
+             + f" The search took {seconds.get('total', math.nan) / 60:.0f} minutes."
+             + (" It took the figures of candidates already in the saved search named by --reuse from there rather"
+                " than run them again, where they held the same number of samples." if "--reuse" in (run_command or "")
+                else ""), "",
              "How the search works", "--------------------", "",
              "You give crave search a list of candidates, or it takes the study's grid. For each candidate it runs"
              " these steps, and each step keeps fewer candidates.", "",
