@@ -22,6 +22,7 @@ SAMPLES = 200
 HOLD_VDD = 0.4
 ACTIVE_VDD = 0.5
 PER_DECK = 20
+NEAREST = 12
 
 # Rows of the specification that the search closes, by figure
 ROWS = {"hold": "hold_snm", "drv": "drv", "write": "write_margin", "area": "area"}
@@ -451,7 +452,7 @@ class Search:
         screened = [entry for entry in drawn if meets(entry, "nominal", self.limits, room, ("area", "hold", "write"))]
         self.say(f"crave search: {len(screened)} of {len(drawn)} candidates meet area, hold and write with room")
         nearest = order(drawn, "nominal", self.limits, ("hold",), room, ("hold", "write"))
-        kept = screened + [entry for entry in nearest if entry not in screened][:max(0, 3 * best - len(screened))]
+        kept = screened + [entry for entry in nearest if entry not in screened][:max(0, NEAREST - len(screened))]
         self.timed("drv", self.benches, "drv", kept)
         self.timed("hold_bench", self.benches, "hold", kept)
         self.save(self.out / "search.json")
@@ -701,7 +702,7 @@ def write_report(saved, path, command, commit):
              "3. It takes the nominal hold SNM at 0.4 V from crave's model with DIBL, and the nominal write trip at"
              " 0.5 V from the batched write bench. It keeps the candidates that meet area, hold and write with room.",
              "4. It runs the batched retention bench and the batched hold bench, nominal, on the kept candidates."
-             " Where fewer than three times the shortlist are kept, it adds the nearest misses, first the smallest"
+             f" Where fewer than {NEAREST} are kept, it adds the nearest misses up to {NEAREST}, first the smallest"
              " that meet hold and write with room and then the others by the sigmas that clear hold and write. It"
              " ranks the candidates that meet every row with room by the sigmas that clear their limits.",
              "5. It runs the 200-sample Monte Carlo on the best few of the ranking, and judges each row at mean minus"
