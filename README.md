@@ -118,7 +118,7 @@ crave refuses a candidate with a size that is not a number, is under the kit's m
 
 A batched deck that ngspice or one of crave's checks refuses gives no figure for any of its cells, and each counts as a failed sample with the reason, so that a long search goes on and the row of that candidate fails.
 
-The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines below its own coarse rise as the drv bench does. It runs the coarse grid and the refinement as two ngspice runs with the same seed, and fails the deck where a cell's signed SNM at 600 mV differs between them by more than 1 mV, which would mean that the two runs drew different mismatch. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
+The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines below its own coarse rise as the drv bench does. It runs the coarse grid and the refinement as two ngspice runs with the same seed, and fails the deck where a cell's signed SNM at 600 mV differs between them by more than 5 mV, which would mean that the two runs drew different mismatch. The same draw gives signed SNMs up to 2.5 mV apart in the two runs, and two different draws of a 20-cell deck move nearly every cell by more. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
 
 ## Yield
 
