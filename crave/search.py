@@ -645,8 +645,14 @@ def shown(value, format=".1f"):
     return f"{value:{format}}" if value is not None and math.isfinite(value) else "-"
 
 
+def micron(value):
+    """Format a size in um with two or three decimals"""
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
 def sizes_text(candidate):
-    return ", ".join(f"{pair.replace('_', '-')} {w:g}/{l:g}" for pair, (w, l) in candidate.sizes.items()
+    return ", ".join(f"{pair.replace('_', '-')} {micron(w)}/{micron(l)}" for pair, (w, l) in candidate.sizes.items()
                      if pair != "read")
 
 
@@ -686,7 +692,8 @@ def write_report(saved, path, command, commit):
               f" saved table on commit {commit} with ``{command}``." if run_command else
               f"This report was written from a saved table that does not name its run, on commit {commit} with"
               f" ``{command}``.")
-             + f" The search took {seconds.get('total', math.nan) / 60:.0f} minutes."
+             + f" Its steps took {sum(value for step, value in seconds.items() if step != 'total') / 60:.0f} minutes"
+             " of wall time in all, those of the saved searches it reused included."
              + (" It took the figures of candidates already in the saved search named by --reuse from there rather"
                 " than run them again, where they held the same number of samples." if "--reuse" in (run_command or "")
                 else ""), "",
@@ -804,31 +811,49 @@ def write_report(saved, path, command, commit):
             rows.append(cells)
         lines += table(["Corner", "Hold mean / sigma / judged (mV)", "DRV mean / sigma / judged (mV)",
                         "Write mean / sigma / judged (mV)"], rows)
-        verdict = "meets every row" if meets(entry, "monte", limits_) else "misses " + ", ".join(
-            f"{limits_[figure].row} at {corner} by {-margin:.1f} {'um2' if figure == 'area' else 'mV'}"
-            for figure, (margin, corner) in worst(entry, "monte", limits_).items() if margin < 0)
-        lines += [f"It {verdict}. It clears the mismatch rows by {shown(clearance(entry, 'monte', limits_), '.2f')}"
-                  " sigma at its worst.", ""]
+        misses = []
+        for figure, (margin, corner) in worst(entry, "monte", limits_).items():
+            failed = sum(value.failed for (name, _), value in entry.monte.items() if name == figure)
+            if figure == "area" and margin < 0:
+                misses.append(f"area by {-margin:.2f} um2")
+            elif failed:
+                misses.append(f"{limits_[figure].row}, where {failed} samples gave no figure")
+            elif margin < 0:
+                misses.append(f"{limits_[figure].row} at {corner} by {-margin:.1f} mV")
+        verdict = "meets every row" if not misses else "misses " + ", ".join(misses)
+        lines.append(f"It {verdict}." + ("" if not math.isfinite(clearance(entry, "monte", limits_)) else
+                     f" Its mean lies {clearance(entry, 'monte', limits_):.2f} sigma inside the limit at its worst"
+                     " mismatch row and corner, where 4.2 sigma meets the row."))
+        reasons = sorted({value.reason for value in entry.monte.values() if value.failed})
+        if reasons:
+            lines += ["", "The first reasons a sample gave no figure:", ""] + [f"- {reason}" for reason in reasons[:4]]
+        lines.append("")
 
     # Name the choice
     lines += ["Chosen sizes", "------------", ""]
     lines += table(["Devices", "W/L (um)"], [
-        ["MPL, MPR", "{:g}/{:g}".format(*chosen.candidate.pull_up)],
-        ["MNL, MNR", "{:g}/{:g}".format(*chosen.candidate.pull_down)],
-        ["MAL, MAR", "{:g}/{:g}".format(*chosen.candidate.access)],
-        ["MRG, MRA", "{:g}/{:g}".format(*chosen.candidate.read)]])
+        ["MPL, MPR", "/".join(map(micron, chosen.candidate.pull_up))],
+        ["MNL, MNR", "/".join(map(micron, chosen.candidate.pull_down))],
+        ["MAL, MAR", "/".join(map(micron, chosen.candidate.access))],
+        ["MRG, MRA", "/".join(map(micron, chosen.candidate.read))]])
     required = kept_rows(reference, limits_)
     if met:
         lines += ["These sizes meet every row at mean plus or minus 4.2 sigma and clear the mismatch rows by the"
                   " most sigmas of the Monte Carlo ranking.", ""]
     else:
+        rows = [limits_[figure].row for figure in required]
+        named = " and ".join(rows) if rows else "no mismatch row"
+        if chosen is reference:
+            reason = (f"No candidate of the Monte Carlo keeps {'it' if len(rows) == 1 else 'them'} with a smaller"
+                      " miss, so the committed sizes stay.")
+        elif meets(chosen, "monte", limits_, None, MISMATCH):
+            reason = ("These sizes meet every mismatch row and are the smallest of the candidates that do, so only"
+                      " the area row is left open.")
+        else:
+            reason = ("Of the candidates that keep " + ("it" if len(rows) == 1 else "them") + ", these sizes clear"
+                      " the mismatch rows by the most sigmas, so they leave the smallest miss.")
         lines += ["No candidate of the Monte Carlo meets every row at mean plus or minus 4.2 sigma. The committed"
-                  " cell meets " + (", ".join(limits_[figure].row for figure in required) or "no mismatch row")
-                  + ", and a met row must stay met. "
-                  + ("These sizes meet every mismatch row and are the smallest of the candidates that do, so only"
-                     " the area row is left open." if meets(chosen, "monte", limits_, None, MISMATCH) else
-                     "Of the candidates that keep " + ("it" if len(required) == 1 else "them") + ", these sizes"
-                     " clear the mismatch rows by the most sigmas, so they leave the smallest miss."), ""]
+                  f" cell meets {named}, and a met row must stay met. " + reason, ""]
     lines += ["What was not run", "----------------", "",
               "The figures are on the schematic. The extracted cell at the chosen sizes is judged by signoff run"
               " with 16 samples at mean plus or minus 3 sigma. The room for mismatch of the screen is an estimate"

@@ -24,6 +24,8 @@ In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let 
 | MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
 | MRG, MRA | nfet_01v8 | 1.00/0.50 | read buffer and read access |
 
+These are the sizes of the design review. crave search kept them, because no candidate of its run met every row while keeping hold_snm and drv, and the two sizes that came nearest gave no figure in some runs of the drv and write benches on the extracted cell (doc/reports/sizing.rst, doc/attempts/write_margin.rst).
+
 The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The cell is 7.58 um by 1.75 um, and its bounding box of 13.27 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
 
 ## Set-up
