@@ -33,7 +33,7 @@ Findings of the first review
      - major
      - Pull-up 0.42/0.25, with the write strength taken from the access devices.
      - The hold bench at sf_cold and fs_hot with 16 samples, schematic and extracted, and crave's 200-sample sizing run at mean minus 4.2 sigma.
-     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. doc/reports/hold_snm.rst gives crave's 200-sample runs at sf_cold and fs_hot against mean minus 4.2 sigma.
+     - The hold bench runs at all seven corners with 16 samples on the extracted cell in ``signoff run``, and doc/reports/hold_snm.rst gives the schematic and extracted figures. tests/test_snm.py checks the SNM extraction against hand cases and a square search, and its asymmetric-cell test catches the planted faults snm_max_lobe and snm_unrotated. doc/reports/hold_snm.rst gives crave's 200-sample runs at sf_cold and fs_hot against mean minus 4.2 sigma, and doc/reports/sizing.rst the 200-sample runs of crave search at all seven corners.
    * - R4
      - Two cells set with .ic to opposite states both settled at the metastable point in an operating point and drew 25 times the real leakage.
      - major
@@ -63,7 +63,7 @@ Findings of the first review
      - major
      - Every mismatch row is sized for mean minus 4.2 sigma with crave's 200-sample run, and make yield-long compares only the 1% quantile with its interval.
      - Each mismatch row rerun on the extracted netlist with the instance order permuted, and the yield-long report.
-     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval, and doc/reports/hold_snm.rst the 200-sample runs at sf_cold and fs_hot. The rerun with the instance order permuted is not built yet.
+     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner. hold_snm and leakage stay met in both orders, and write_margin misses fs_cold and fs_hot in both, as it does in the sign-off. drv is met wherever it has a figure, but the batched drv deck gave no figure for two of the 16 samples at ss_cold in both orders and for samples at sf_cold in the permuted order, because the forcing current turned bistable one coarse step below the crossing of the signed SNM and the refinement missed it. The drv bench shares that weakness (doc/attempts/write_margin.rst).
 
 Cases of the second review
 --------------------------

@@ -18,6 +18,15 @@ Attempt 3: read stack on its side
 
 Attempt 2 with all diffusion 0.135 um inside the top and bottom edges gave 14.55 um2, because the drawn cell grew nearly as much as the implant overhang shrank. Turning the read stack on its side, with vertical gates and the Q gate line running up the read gap into MRG, removed the column that set the height, and dropping MNL below MPL took the height to 1.75 um. This is the committed layout. ``signoff run`` on commit 3e2194e gave 13.27 um2 (7.58 um by 1.75 um), with drc, lvs and pex passing and the hold and leakage rows met. An n-tap butted to the pull-up VDD source, which would have narrowed the left gap by 0.1 um, broke the butted-tap rules and was dropped.
 
+Attempt 4: one floorplan for every size of the sizing grid
+----------------------------------------------------------
+
+The sizing study draws every candidate with layout/crave8t.tcl, so the script was reworked to draw any pull-up length from 0.25 to 0.40 um, pull-down from 0.42/0.15 to 0.84/0.50 and access device from 0.70/0.30 to 2.00/0.50. The QB line now reaches MPL as a 0.15 um poly wire, MPR and MNR join through a riser that gives the Q contact its own enclosure, the word-line contacts sit at the device ends, and the right column aligns on its right edge. Where the access device is less than 0.58 um wider than its pull-down, the notch beside MNR has no room for the p-tap, and the tap moves to the VSS end of the read stack at a cost of 0.305 um of width. A tap butted to the side of MNR breaks the butted-junction rules, so the notch cannot be made narrower.
+
+A run of Magic's full DRC, the kit's KLayout deck and netgen LVS over the 1920 candidates of the grid found no error. That run's scripts are not committed. At the committed sizes the drawn cell is unchanged, and ``signoff run`` on commit 166d48b gave 13.265 um2 (7.58 um by 1.75 um) with drc, lvs and pex passing. The GDS box equals the drawn cell for every candidate, because all diffusion stays 0.135 um inside the top and bottom edges.
+
+The smallest candidate of the grid, access 0.70/0.30 with pull-down 0.42/0.15 and pull-up 0.42/0.25, draws 6.435 um by 1.750 um, 11.26 um2, under the row. Its access device is far too weak for the write row, and it was not among the candidates of the sizing run (doc/reports/sizing.rst). The sizes that come nearest the write row, pull-up 0.42/0.275, pull-down 0.84/0.20 and access 2.00/0.40, draw 8.58 um by 1.75 um, 15.015 um2 (doc/attempts/write_margin.rst).
+
 Floorplans that were only sketched showed these limits.
 
 - A plan with the n-tap in a bulge of the n-well into the notch of the left column fails, because the bulge would be under the n-well's 0.84 um minimum width.
@@ -37,4 +46,4 @@ These bounds are arithmetic from the rule values, not drawn layouts.
 What is left
 ------------
 
-At the starting single-finger sizes 12 um2 looks out of reach unless the n-tap and the four poly contacts find homes that cost no width. The sizing study settles the device sizes before the layout is frozen, and the access and read devices are the widest, so smaller devices there are the next thing to try.
+The two access columns set most of the width, and the write row needs them at least as strong as today's 1.50/0.30. At that width the devices and minimum gaps alone need 12.09 um2, so with single-finger access devices the area row is out of reach, and the sizing study shows that the write row asks for wider access devices still. The row stays open with its best figure of 13.265 um2 at the committed sizes. Folding the access devices into fingers is the remaining floorplan lever, and it changes the schematic, because narrow fingers behave differently below threshold.

@@ -29,6 +29,8 @@ The write and storage devices have horizontal gates, so their widths lie along x
 
 The QB gate line runs from MNL into MPL, and the Q gate line from MPR through MNR, up the read gap and over the read diffusion into MRG. Q runs on local interconnect and QB on metal1.
 
+The script draws every size of the sizing grid, pull-up lengths from 0.25 to 0.40 um, pull-downs from 0.42/0.15 to 0.84/0.50 and access devices from 0.70/0.30 to 2.00/0.50, so that crave search can read the area of any candidate (doc/attempts/area.rst, attempt 4). Where the access device is less than 0.58 um wider than its pull-down, the p-tap moves from the notch beside MNR to the VSS end of the read stack, which costs 0.305 um of width.
+
 .. list-table::
    :header-rows: 1
 
@@ -53,7 +55,7 @@ Cells mirror about their top and bottom edges in an array. All diffusion stays h
 Results
 -------
 
-``signoff run signoff/crave8t.toml`` on commit 3e2194e gave these results for the cell.
+``signoff run signoff/crave8t.toml`` on commit 166d48b gave these results for the cell.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +67,7 @@ Results
    * - lvs
      - pass, 8 devices and 7 ports match, in the configured port order
    * - pex
-     - pass, 7.89 fF of wiring
+     - pass, 7.85 fF and 42 resistors of wiring
    * - area
      - 13.27 um2, over the limit of 12 um2
 

@@ -1,0 +1,158 @@
+Mismatch rows with the instance order permuted
+==============================================
+
+Design review R8 asks that every mismatch row still pass when the devices of the extracted netlist come in another order, because the kit draws each device's mismatch in netlist order and any layout edit renumbers the devices. This report reruns each row on the extracted crave8t in its extracted order and in a permuted order, with 16 samples at each corner, and judges it as the specification does, at mean minus 3 sigma for hold and write and mean plus 3 sigma for drv and leakage.
+
+It was made on commit 8446861-dirty with ``python3 studies/permuted_order.py --report doc/reports/permuted.rst``, after ``signoff run signoff/crave8t.toml`` had written the extracted netlist. Hold, drv and write ran in crave's batched decks with seed 1, and leakage in the leak bench with seeds 1 to 16.
+
+The permuted order is X5 X0 X6 X4 X1 X7 X2 X3.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Extracted order mean / sigma (mV or pA)
+     - Extracted order judged
+     - Permuted order mean / sigma
+     - Permuted order judged
+   * - hold_snm
+     - tt
+     - 158.8 / 5.2
+     - 143.2, met
+     - 157.0 / 4.2
+     - 144.3, met
+   * - hold_snm
+     - ss_cold
+     - 144.4 / 7.0
+     - 123.3, met
+     - 144.6 / 10.4
+     - 113.4, met
+   * - hold_snm
+     - ff_hot
+     - 144.9 / 6.6
+     - 125.2, met
+     - 143.5 / 6.8
+     - 123.0, met
+   * - hold_snm
+     - sf_cold
+     - 77.8 / 7.8
+     - 54.3, met
+     - 78.8 / 12.3
+     - 41.8, met
+   * - hold_snm
+     - sf_hot
+     - 128.3 / 6.5
+     - 108.7, met
+     - 128.3 / 9.8
+     - 99.0, met
+   * - hold_snm
+     - fs_cold
+     - 139.9 / 8.3
+     - 115.0, met
+     - 137.2 / 11.4
+     - 103.0, met
+   * - hold_snm
+     - fs_hot
+     - 92.9 / 8.4
+     - 67.6, met
+     - 91.7 / 11.7
+     - 56.7, met
+   * - drv
+     - tt
+     - 79.6 / 13.8
+     - 121.2, met
+     - 82.6 / 13.3
+     - 122.5, met
+   * - drv
+     - ss_cold
+     - nan / nan
+     - nan, unmet
+     - nan / nan
+     - nan, unmet
+   * - drv
+     - ff_hot
+     - 112.9 / 16.1
+     - 161.1, met
+     - 118.1 / 19.1
+     - 175.3, met
+   * - drv
+     - sf_cold
+     - 258.2 / 17.9
+     - 311.8, met
+     - nan / nan
+     - nan, unmet
+   * - drv
+     - sf_hot
+     - 155.8 / 16.9
+     - 206.4, met
+     - 154.6 / 21.1
+     - 218.1, met
+   * - drv
+     - fs_cold
+     - 113.6 / 17.7
+     - 166.6, met
+     - 120.8 / 23.8
+     - 192.1, met
+   * - drv
+     - fs_hot
+     - 224.3 / 17.0
+     - 275.3, met
+     - 228.3 / 23.3
+     - 298.3, met
+   * - write_margin
+     - tt
+     - 122.4 / 10.9
+     - 89.6, met
+     - 117.1 / 8.9
+     - 90.5, met
+   * - write_margin
+     - ss_cold
+     - 136.6 / 12.5
+     - 99.2, met
+     - 130.1 / 9.7
+     - 101.0, met
+   * - write_margin
+     - ff_hot
+     - 109.2 / 10.8
+     - 76.9, met
+     - 104.0 / 8.8
+     - 77.6, met
+   * - write_margin
+     - sf_cold
+     - 222.9 / 14.2
+     - 180.4, met
+     - 215.1 / 11.0
+     - 182.2, met
+   * - write_margin
+     - sf_hot
+     - 190.4 / 11.6
+     - 155.4, met
+     - 184.5 / 9.4
+     - 156.4, met
+   * - write_margin
+     - fs_cold
+     - 57.8 / 10.5
+     - 26.2, unmet
+     - 52.8 / 8.6
+     - 27.1, unmet
+   * - write_margin
+     - fs_hot
+     - 33.8 / 11.2
+     - 0.1, unmet
+     - 28.4 / 9.1
+     - 1.3, unmet
+   * - leakage
+     - tt
+     - 0.3 / 0.0
+     - 0.4, met
+     - 0.3 / 0.0
+     - 0.4, met
+
+Verdict
+-------
+
+These rows change their verdict with the order: drv at sf_cold.
