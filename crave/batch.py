@@ -102,14 +102,19 @@ def lobes_of(folder, count):
     return high, low
 
 
+def run_cells(text, names, corner, temp, seed, folder, netlists, kit):
+    """Run one batch deck, with mismatch where a seed is given, and check that it ran every cell"""
+    result = spice.run(text, corner=corner, temp=temp, cells=netlists, mismatch=seed is not None, seed=seed,
+                       folder=folder, expect=["cells"], kit=kit)
+    if int(result.figures["cells"]) != len(names):
+        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {len(names)} expected")
+    return result.folder
+
+
 def hold_lobes(cells, corner, temp, vdd, seed, folder, netlists, kit):
     """Run one hold batch, with mismatch where a seed is given, and return its SNM high and low"""
     names = names_of(cells)
-    result = spice.run(deck(names, vdd), corner=corner, temp=temp, cells=netlists, mismatch=seed is not None,
-                       seed=seed, folder=folder, expect=["cells"], kit=kit)
-    if int(result.figures["cells"]) != len(names):
-        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {len(names)} expected")
-    return lobes_of(result.folder, len(names))
+    return lobes_of(run_cells(deck(names, vdd), names, corner, temp, seed, folder, netlists, kit), len(names))
 
 
 def hold_samples(count, corner="tt", temp=None, vdd=0.4, seed=1, per_deck=PER_DECK, workers=2, folder=None,
@@ -248,11 +253,7 @@ def trips_of(folder, count, vdd):
 def one_write(cells, corner, temp, vdd, seed, folder, netlists, kit):
     """Run one write batch and return its trips"""
     names = names_of(cells)
-    result = spice.run(write_deck(names, vdd), corner=corner, temp=temp, cells=netlists, mismatch=seed is not None,
-                       seed=seed, folder=folder, expect=["cells"], kit=kit)
-    if int(result.figures["cells"]) != len(names):
-        raise BatchError(f"run in {result.folder} reports {result.figures['cells']} cells, {len(names)} expected")
-    return trips_of(result.folder, len(names), vdd)
+    return trips_of(run_cells(write_deck(names, vdd), names, corner, temp, seed, folder, netlists, kit), len(names), vdd)
 
 
 @dataclass
@@ -433,17 +434,10 @@ def retention_of(coarse_folder, fine_folder, count):
 def one_drv(cells, corner, temp, seed, folder, netlists, kit):
     """Run one retention batch, the coarse grid and then each cell's refinement, and return its voltages"""
     names = names_of(cells)
-    runs = []
-    for stage, plan in (("coarse", coarse_plan(len(names))), ("fine", None)):
-        if plan is None:
-            plan = fine_plan(coarse_rises(runs[0].folder, len(names)))
-        result = spice.run(drv_deck(names, plan), corner=corner, temp=temp, cells=netlists,
-                           mismatch=seed is not None, seed=seed, folder=folder, expect=["cells"], kit=kit)
-        if int(result.figures["cells"]) != len(names):
-            raise BatchError(f"{stage} run in {result.folder} reports {result.figures['cells']} cells, "
-                             f"{len(names)} expected")
-        runs.append(result)
-    return retention_of(runs[0].folder, runs[1].folder, len(names))
+    coarse = run_cells(drv_deck(names, coarse_plan(len(names))), names, corner, temp, seed, folder, netlists, kit)
+    plan = fine_plan(coarse_rises(coarse, len(names)))
+    fine = run_cells(drv_deck(names, plan), names, corner, temp, seed, folder, netlists, kit)
+    return retention_of(coarse, fine, len(names))
 
 
 def one_hold(cells, corner, temp, vdd, seed, folder, netlists, kit):
