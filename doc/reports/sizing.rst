@@ -3,7 +3,7 @@ Joint sizing of crave8t
 
 This report was written by crave search. It chooses one set of latch sizes for crave8t that meets hold_snm, drv, write_margin and area together at the seven locked corners, with the mismatch margin of design review R8, and shows the trade between the write at fs_hot and the hold at sf_cold.
 
-The search ran on commit dda389c with ``crave search --candidates studies/sizing_candidates.csv --reuse build/search_fifth/search.json --samples 200 --best 1 --workers 5 --out build/search``, and this report was written from its saved table on commit 8446861-dirty with ``crave search --from /work/search_run/build/search/search.json --report doc/reports/sizing.rst``. Its steps took 112 minutes of wall time in all, those of the saved searches it reused included. It took the figures of candidates already in the saved search named by --reuse from there rather than run them again, where they held the same number of samples.
+The search ran on commit dda389c with ``crave search --candidates studies/sizing_candidates.csv --reuse build/search_fifth/search.json --samples 200 --best 1 --workers 5 --out build/search``, and this report was written from its saved table on commit d16127f with ``crave search --from build/search/search.json --report doc/reports/sizing.rst``. Its steps took 112 minutes of wall time in all, those of the saved searches it reused included. It took the figures of candidates already in the saved search named by --reuse from there rather than run them again, where they held the same number of samples.
 
 How the search works
 --------------------
