@@ -15,6 +15,12 @@ SIZE_HELP = """Hold SNM of crave8t from the equations and from the hold bench, s
 By default the signed-off cell, its sizes read from its xschem netlist."""
 
 
+def described():
+    """Return the commit that a report names, marked dirty where the tree has changes"""
+    return subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+
+
 def known_kit(kit):
     """Refuse a kit that crave has no models for, before any run"""
     if kit not in spice.KITS:
@@ -63,8 +69,7 @@ def size(arguments):
     print(f"{len(missed)} model points miss the simulation by more than {sizing.AGREEMENT_MV:g} mV and "
           f"{len(unfitted)} have no comparison, listed in {out / 'agreement.txt'}")
     if arguments.report:
-        commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
-                                capture_output=True, text=True).stdout.strip() or "unknown"
+        commit = described()
         command = "crave size " + " ".join(sys.argv[2:] if arguments.argv is None else arguments.argv)
         written.append(sizing.write_report(study, arguments.report, command.strip(), commit, arguments.vdd))
     for path in written:
@@ -134,8 +139,7 @@ def yield_(arguments):
 def search_(arguments):
     """Run crave search, or write the report of a saved one"""
     known_kit(arguments.kit)
-    commit = subprocess.run(["git", "-C", str(sizing.ROOT), "describe", "--always", "--dirty"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = described()
     command = ("crave search " + " ".join(sys.argv[2:] if arguments.argv is None else arguments.argv)).strip()
     if arguments.saved:
         if not arguments.report:
