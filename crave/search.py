@@ -279,18 +279,17 @@ class Room:
     def __init__(self, reference, sigmas):
         self.reference = reference
         self.sigmas = sigmas
-        self.candidate = reference
 
     def of(self, candidate):
-        room = Room(self.reference, self.sigmas)
-        room.candidate = candidate
-        return room
+        """Return the room in mV of each figure and corner for one candidate"""
+        scale = math.sqrt(self.reference.smallest_gate() / candidate.smallest_gate())
 
-    def __call__(self, figure, corner):
-        if (figure, corner) not in self.sigmas:
-            raise SearchError(f"no reference sigma of {figure} at {corner}")
-        scale = math.sqrt(self.reference.smallest_gate() / self.candidate.smallest_gate())
-        return SIGMAS * self.sigmas[figure, corner] * scale
+        def room(figure, corner):
+            if (figure, corner) not in self.sigmas:
+                raise SearchError(f"no reference sigma of {figure} at {corner}")
+            return SIGMAS * self.sigmas[figure, corner] * scale
+
+        return room
 
 
 def devices_of(candidates):
