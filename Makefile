@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM_HOME ?= $(CURDIR)/build/xschem_home
 
 CELLS := crave8t
-BENCHES := leak hold drv write
+BENCHES := leak hold drv write read
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)

@@ -8,7 +8,7 @@ if {![info exists pulldown_l]} { set pulldown_l 0.30 }
 if {![info exists pullup_w]} { set pullup_w 0.42 }
 if {![info exists pullup_l]} { set pullup_l 0.25 }
 if {![info exists read_w]} { set read_w 1.00 }
-if {![info exists read_l]} { set read_l 0.50 }
+if {![info exists read_l]} { set read_l 0.80 }
 
 # Write to build, unless the caller names another folder
 if {![info exists output]} { set output build }

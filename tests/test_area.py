@@ -120,7 +120,7 @@ def test_smallest_candidate(committed, tmp_path, report):
     found = area.cell_area({**committed, **NOTCHED}, tmp_path)
     report(f"access 0.70/0.30, pull-down 0.42/0.15: {found.width_um:.3f} x {found.height_um:.3f} um, "
            f"{found.area_um2:.4f} um2")
-    assert (found.width_um, found.height_um) == (pytest.approx(6.435, abs=1e-6), pytest.approx(1.75, abs=1e-6))
+    assert (found.width_um, found.height_um) == (pytest.approx(7.035, abs=1e-6), pytest.approx(1.75, abs=1e-6))
 
 
 def test_smaller_candidate(committed, tmp_path, report):
@@ -143,7 +143,7 @@ def test_committed_sizes_read(tmp_path, report):
     assert set(sizes) == set(PAIRS)
     text = area.SCRIPT.read_text()
     cases = [
-        ("no default read_l", text.replace("if {![info exists read_l]} { set read_l 0.50 }\n", "")),
+        ("no default read_l", text.replace("if {![info exists read_l]} { set read_l 0.80 }\n", "")),
         ("sets pullup_w to '0.42x', not a number", text.replace("set pullup_w 0.42 ", "set pullup_w 0.42x ")),
         ("pull_up: width 0.4 um is under the kit's minimum", text.replace("set pullup_w 0.42 ", "set pullup_w 0.40 ")),
     ]

@@ -1,12 +1,12 @@
 """Write bench of crave8t"""
 
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 import pytest
 
 from crave import spice
+from decks import crossing, sed, waveform, with_lines
 
 VDD = 0.5
 HALF = VDD / 2
@@ -29,45 +29,10 @@ def run_bench(root, deck, cells=None, expect=TIMED):
                      cells=[cells or root / "build/netlist/crave8t.spice"], expect=expect)
 
 
-def sed(root, case, path):
-    """Return a file's text edited by a sed case of tests/cases"""
-    done = subprocess.run(["sed", "-f", str(root / "tests/cases" / case), str(path)],
-                          capture_output=True, text=True, check=True)
-    return done.stdout
-
-
-def with_lines(text, extra):
-    """Return a deck's text with lines added after its title"""
-    lines = text.splitlines()
-    return "\n".join(lines[:1] + extra + lines[1:]) + "\n"
-
-
 def states(figures):
     """Format the starting states of a run"""
     names = ["q_left_v", "qb_left_v", "q_right_v", "qb_right_v", "q_hold_v", "qb_hold_v"]
     return ", ".join(f"{name} {figures[name]:.4g} V" for name in names if name in figures)
-
-
-def crossing(time, signal, level, falling):
-    """Return the first time a sampled signal crosses a level, by linear interpolation"""
-    above = signal > level
-    steps = np.flatnonzero(above[:-1] & ~above[1:]) if falling else np.flatnonzero(~above[:-1] & above[1:])
-    if not steps.size:
-        return None
-    first = steps[0]
-    share = (level - signal[first]) / (signal[first + 1] - signal[first])
-    return time[first] + share * (time[first + 1] - time[first])
-
-
-def waveform(path):
-    """Read a wrdata file written with a single scale and vector names"""
-    if not path.is_file():
-        pytest.fail(f"waveform {path} not written")
-    names = path.read_text().splitlines()[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 10:
-        pytest.fail(f"waveform {path} holds {data.shape} values for the columns {names}")
-    return dict(zip(names, data.T))
 
 
 @pytest.fixture(scope="module")

@@ -147,7 +147,7 @@ N 920 -200 960 -200 {lab=VSS}
 C {devices/lab_pin.sym} 960 -200 2 0 {name=lMRGB sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MRG
 W=1.0
-L=0.5
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ N 920 -400 960 -400 {lab=VSS}
 C {devices/lab_pin.sym} 960 -400 2 0 {name=lMRAB sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MRA
 W=1.0
-L=0.5
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

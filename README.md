@@ -22,11 +22,11 @@ In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let 
 | MPL, MPR | pfet_01v8 | 0.42/0.25 | pull-up |
 | MNL, MNR | nfet_01v8 | 0.84/0.30 | pull-down |
 | MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
-| MRG, MRA | nfet_01v8 | 1.00/0.50 | read buffer and read access |
+| MRG, MRA | nfet_01v8 | 1.00/0.80 | read buffer and read access |
 
-These are the sizes of the design review. crave search kept them, because no candidate of its run met every row while keeping hold_snm and drv, and the two sizes that came nearest gave no figure in some runs of the drv and write benches on the extracted cell (doc/reports/sizing.rst, doc/attempts/write_margin.rst).
+The latch has the sizes of the design review. crave search kept them, because no candidate of its run met every row while keeping hold_snm and drv, and the two sizes that came nearest gave no figure in some runs of the drv and write benches on the extracted cell (doc/reports/sizing.rst, doc/attempts/write_margin.rst). The read stack is 0.80 um long, not the review's 0.50 um, because at 0.50 um the extracted bitline load left read_swing_tt at 89.8 mV (doc/reports/read.rst).
 
-The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The cell is 7.58 um by 1.75 um, and its bounding box of 13.27 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
+The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The cell is 8.18 um by 1.75 um, and its bounding box of 14.315 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
 
 ## Set-up
 
@@ -146,6 +146,7 @@ It prints the fit, the 1% and 0.1% quantiles of the tail model and of a plain no
 | hold | xschem/tb_hold.sch, netlisted to build/benches/hold.spice | snm_mv, snm_high_mv and snm_low_mv, the hold SNM and its two lobes, each the worse of the two write-bitline levels, in mV |
 | drv | xschem/tb_drv.sch, netlisted to build/benches/drv.spice | drv_mv, the data-retention voltage, the worse of drv_bitlines_vdd_mv and drv_bitlines_vss_mv, in mV |
 | write | xschem/tb_write.sch, netlisted to build/benches/write.spice | wtm_mv, the write trip margin of the worse side, with wtm_left_mv and wtm_right_mv, in mV, and twrite_ns, the write time at WBL = 0 V, in ns |
+| read | xschem/tb_read.sch, written by xschem/tb_read.py and netlisted to build/benches/read.spice | swing_mv, V(RBLB) minus V(RBLA) 200 ns after RWL, with droop_a_mv and droop_b_mv, the fall of each column's RBL from VDD, in mV |
 
 The leak bench sets its two cells with .nodeset and refuses a run whose cells did not settle in opposite full-rail states, because .ic does not act in an operating point. The hold bench keeps the latch closed and forces Q, then QB, through resistors that switch between 1 mOhm and 1e18 Ohm, once with WBL and WBLB at VDD and once at VSS. Its post script, `python3 -m crave.post hold`, reads the four curves from the run folder and prints the figures. It fails with the reason when a curve is missing, empty, garbled or not monotonic.
 
@@ -163,6 +164,17 @@ The post script refuses a run, with the reason, in these cases.
 The coarse sweeps take 25 points and the refined ones 100, so that a run takes a few seconds. At 16 samples each of tt, ff_hot, fs_hot and sf_cold on the extracted cell, this grid gave drv_mv within 0.34 mV of a grid of 200 points everywhere with 45 mV of refinement in 63 of the 64 samples, and 1.73 mV lower in the last (doc/reports/drv.rst).
 
 The write bench holds WWL at VDD and sets the cell with .nodeset, because .ic does not act in a DC sweep. It sweeps WBL from VDD down to -0.3 V with Q high, then restarts the same cell with QB high and sweeps WBLB. Each trip is the bitline voltage at which the high node falls through VDD/2, and wtm_mv is the lower of the two, so a cell that flips only below 0 V prints a negative margin. The bench refuses a run whose sweep did not start in the intended state, or whose cell did not flip by -0.3 V. It allows the low node up to 20% of VDD at the start, because the open access device lifts it to about 58 mV at fs_hot. A transient then writes Q low at WBL = 0 V, and twrite_ns is the time from WWL crossing VDD/2 to Q and QB crossing each other. A cell that does not write within 2 ms prints no twrite_ns and keeps its run.
+
+The read bench holds two columns of 16 cells. In column A the selected cell holds 1 and the other 15 hold 0, and in column B the selected cell holds 0 and the other 15 hold 1, so that RBLB carries the leakage of 15 read buffers whose gates are high. Each RBL carries the wiring of its 16 extracted cells and no added capacitor. Switches precharge both RBLs to VDD and open at 10 ns, and the selected RWL rises at 20 ns. The bench sets each cell's data with .ic, which acts through the transient's operating point because the transient runs without uic. It strobes both bitlines 200 ns after RWL crosses VDD/2. A reference-based sense amplifier sees swing_mv. You can change the data of the selected cells with the parameters sel_a and sel_b, and that of the unselected cells with rest_a and rest_b.
+
+The read bench refuses a run, with the reason, in these cases.
+
+| Case | Reason printed |
+|---|---|
+| a cell's Q or QB strays more than 10% of VDD from its data at any time of the run | read state check failed, naming the cell |
+| an RBL sits more than 1% of VDD off VDD as RWL starts to rise | read precharge check failed |
+
+xschem/tb_read.py types out the bench's 32 cells, their labels and the checks, and you run it again after you change the bench. `make benches` then netlists the schematic as it does the others.
 
 Every ngspice run uses `gmin=1e-15` and `abstol=1e-15`, because the cell currents are picoamperes and the default gmin of 1e-12 S would hide them.
 
