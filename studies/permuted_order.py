@@ -14,12 +14,13 @@ from crave import batch, search, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/signoff/crave8t/netlists/crave8t.spice"
-LEAK = ROOT / "build/benches/leak.spice"
+BENCHES = {"leakage": (ROOT / "build/benches/leak.spice", "leak_pa"), "read_swing": (ROOT / "build/benches/read.spice", "swing_mv")}
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
 SAMPLES = 16
 SIGMAS = 3.0
 SHUFFLE_SEED = 8
 LEAK_LIMIT = 50.0
+READ_LIMIT = 100.0
 
 # Rows of the specification with mismatch, their batch and supply
 ROWS = {"hold_snm": ("hold", 0.4), "drv": ("drv", 0.5), "write_margin": ("write", 0.5)}
@@ -51,12 +52,14 @@ def permute(netlist, target, seed=SHUFFLE_SEED):
     return [blocks[index][0].split()[0] for index in order]
 
 
-def leak_samples(netlist, folder, workers):
-    """Run the leak bench once a seed at tt and 0.35 V"""
+def bench_samples(row, corner, netlist, folder, workers):
+    """Run a row's bench once a seed at one corner, at the supply of the bench's deck"""
+    deck, figure = BENCHES[row]
+
     def one(seed):
-        result = spice.run(LEAK, corner="tt", cells=[netlist], mismatch=True, seed=seed, folder=folder,
-                           expect=["leak_pa"])
-        return result.figures["leak_pa"]
+        result = spice.run(deck, corner=corner, cells=[netlist], mismatch=True, seed=seed, folder=folder,
+                           expect=[figure])
+        return result.figures[figure]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return np.array(list(pool.map(one, range(1, SAMPLES + 1))))
@@ -102,14 +105,17 @@ def main(argv=None):
                            say=lambda text: print(text, flush=True))
     results = {key: figures for (key, _), figures in zip(jobs, found)}
     for label, cell in (("extracted", netlist), ("permuted", permuted)):
-        print(f"running the leak bench on the {label} order", flush=True)
-        results[label, "leakage", "tt"] = batch.Figures(leak_samples(cell, out / label / "leak", arguments.workers))
+        for row, corners in (("leakage", ("tt",)), ("read_swing", CORNERS)):
+            for corner in corners:
+                print(f"running the {row} bench on the {label} order at {corner}", flush=True)
+                results[label, row, corner] = batch.Figures(
+                    bench_samples(row, corner, cell, out / label / row, arguments.workers))
 
     # Judge each row as the specification does
     rows = []
-    for row in list(ROWS) + ["leakage"]:
-        floor = row in ("hold_snm", "write_margin")
-        limit = LEAK_LIMIT if row == "leakage" else limit_of[row].value
+    for row in list(ROWS) + ["read_swing", "leakage"]:
+        floor = row in ("hold_snm", "write_margin", "read_swing")
+        limit = {"leakage": LEAK_LIMIT, "read_swing": READ_LIMIT}.get(row) or limit_of[row].value
         for corner in CORNERS if row != "leakage" else ("tt",):
             line = [row, corner]
             for label in ("extracted", "permuted"):
@@ -134,11 +140,11 @@ def write_report(rows, order, path, limit_of):
              " come in another order, because the kit draws each device's mismatch in netlist order and any"
              " layout edit renumbers the devices. This report reruns each row on the extracted crave8t in its"
              " extracted order and in a permuted order, with 16 samples at each corner, and judges it as the"
-             " specification does, at mean minus 3 sigma for hold and write and mean plus 3 sigma for drv and"
+             " specification does, at mean minus 3 sigma for hold, write and read and mean plus 3 sigma for drv and"
              " leakage.", "",
              f"It was made on commit {commit} with ``python3 studies/permuted_order.py --report {path}``, after"
              " ``signoff run signoff/crave8t.toml`` had written the extracted netlist. Hold, drv and write ran in"
-             " crave's batched decks with seed 1, and leakage in the leak bench with seeds 1 to 16.", "",
+             " crave's batched decks with seed 1, and read_swing and leakage in their benches with seeds 1 to 16.", "",
              f"The permuted order is {' '.join(order)}.", "",
              "Results", "-------", "",
              ".. list-table::", "   :header-rows: 1", "",

@@ -23,8 +23,9 @@ STROBE = 200e-9
 CELLS = 16
 LENGTHS = (0.15, 0.25, 0.35, 0.50, 0.65, 0.80, 1.00, 1.50, 2.00)
 WIDTHS = (0.42, 1.00, 2.00)
-COMMITTED = 0.50
+CHECK_LENGTH = 0.50
 SCHEMATIC_DIFFUSION = 0.29
+STACKS = [(length, 1.0) for length in LENGTHS] + [(CHECK_LENGTH, width) for width in WIDTHS if width != 1.0]
 
 PIECE = re.compile(r"^RBL(__\w+)?$", re.IGNORECASE)
 SWING_FIGURE = re.compile(r"\bswing_mv=(\S+)")
@@ -73,11 +74,10 @@ def device_pieces(pieces, width):
 def deck(pieces):
     """Return one deck of read stacks, off stacks, off access devices and two extracted cells"""
     lines = ["* read stacks of crave8t", f"vgate gate 0 {VDD}", f"vsupply vdd 0 {VDD}", f".param rbl={VDD}"]
-    stacks = [(length, 1.0) for length in LENGTHS] + [(COMMITTED, width) for width in WIDTHS if width != 1.0]
     prints = ["op"]
 
     # Stack MRA over MRG, selected and unselected
-    for length, width in stacks:
+    for length, width in STACKS:
         name = tag(length, width)
         for kind, access_gate in (("on", "gate"), ("off", "0")):
             lines += [f"v{kind}_{name} d{kind}_{name} 0 {{rbl}}",
@@ -87,7 +87,7 @@ def deck(pieces):
 
     # Rerun the selected stacks one swing below VDD
     prints += [f"alterparam rbl={VDD - SWING}", "reset", "op"]
-    for length, width in stacks:
+    for length, width in STACKS:
         name = tag(length, width)
         prints += [f"let on_{name}_low = -1e9 * i(von_{name}) / {width}", f"print on_{name}_low",
                    f"let rbl_{name}_low = v(don_{name})", f"print rbl_{name}_low"]
@@ -114,17 +114,17 @@ def deck(pieces):
     return "\n".join(lines + [".control"] + prints + [".endc", ".end"]) + "\n"
 
 
-def measure(corner, text):
+def measure(corner, text, out):
     """Run the deck at one corner and check the cell states and the lowered bitline"""
-    figures = spice.run(text, corner=corner.name, cells=[EXTRACTED], folder=OUT / "runs").figures
+    figures = spice.run(text, corner=corner.name, cells=[EXTRACTED], folder=out / "runs").figures
     for state in (0, 1):
         if abs(figures[f"q{state}_v"] - state * VDD) > 0.1 * VDD:
             raise SystemExit(f"{corner.name}: extracted cell did not hold Q = {state}, Q = {figures[f'q{state}_v']} V")
     if abs(figures["calibrate_ff"] - 1) > 1e-3:
         raise SystemExit(f"{corner.name}: the ideal 1 fF capacitor reads {figures['calibrate_ff']} fF")
-    if abs(figures[f"rbl_{tag(COMMITTED, 1.0)}_low"] - (VDD - SWING)) > 1e-6:
-        raise SystemExit(f"{corner.name}: alterparam left RBL at {figures[f'rbl_{tag(COMMITTED, 1.0)}_low']} V")
-    print(f"{corner.name}: {figures[f'on_{tag(COMMITTED, 1.0)}_top']:.3g} nA/um at L = {COMMITTED}, "
+    if abs(figures[f"rbl_{tag(CHECK_LENGTH, 1.0)}_low"] - (VDD - SWING)) > 1e-6:
+        raise SystemExit(f"{corner.name}: alterparam left RBL at {figures[f'rbl_{tag(CHECK_LENGTH, 1.0)}_low']} V")
+    print(f"{corner.name}: {figures[f'on_{tag(CHECK_LENGTH, 1.0)}_top']:.3g} nA/um at L = {CHECK_LENGTH}, "
           f"cell {figures['cell_q0_ff']:.3f}/{figures['cell_q1_ff']:.3f} fF", flush=True)
     return figures
 
@@ -139,35 +139,46 @@ def bench(corner):
     return float(found.group(1))
 
 
-def write(name, header, rows):
+def write(out, name, header, rows):
     """Write one table to the output folder"""
-    with open(OUT / name, "w", newline="") as handle:
+    with open(out / name, "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(header)
         table.writerows(rows)
-    print(f"wrote {OUT / name}", flush=True)
+    print(f"wrote {out / name}", flush=True)
 
 
-def main():
-    OUT.mkdir(parents=True, exist_ok=True)
+def main(argv):
+    out = Path(argv[1]).resolve() if len(argv) > 1 else OUT
+    out.mkdir(parents=True, exist_ok=True)
     corners = spice.corners()
+
+    # Extract the cell from the same layout the read bench extracts
+    done = subprocess.run(["signoff", "extract", CONFIG, "crave8t"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"signoff extract failed:\n{done.stdout}{done.stderr}")
     wire, count, pieces = extracted_cell()
-    print(f"RBL wiring {wire:.4f} fF from {count} capacitors, MRA drain ad {pieces['ad']} pd {pieces['pd']}")
+    if pieces["w"] != 1.0 or pieces["l"] not in LENGTHS:
+        raise SystemExit(f"extracted MRA is W/L {pieces['w']}/{pieces['l']}, the bench comparison needs W = 1 "
+                         "and an L of the sweep")
+    print(f"RBL wiring {wire:.4f} fF from {count} capacitors, MRA W/L {pieces['w']}/{pieces['l']}, "
+          f"drain ad {pieces['ad']} pd {pieces['pd']}", flush=True)
 
     # Run the corners, three at a time
     text = deck(pieces)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        results = dict(zip((corner.name for corner in corners), pool.map(lambda c: measure(c, text), corners)))
+        runs = pool.map(lambda corner: measure(corner, text, out), corners)
+        results = dict(zip((corner.name for corner in corners), runs))
 
     # Tabulate current per micron
     rows = []
     for corner, figures in results.items():
-        for length, width in [(length, 1.0) for length in LENGTHS] + [(COMMITTED, w) for w in WIDTHS if w != 1.0]:
+        for length, width in STACKS:
             name = tag(length, width)
             rows.append([corner, length, width, f"{figures[f'on_{name}_top']:.4g}", f"{figures[f'on_{name}_low']:.4g}",
                          f"{figures[f'off_{name}_top']:.4g}"])
-    write("current.csv", ["corner", "l_um", "w_um", "on_na_per_um_at_vdd", "on_na_per_um_at_vdd_minus_0v1",
-                          "off_na_per_um_at_vdd"], rows)
+    write(out, "current.csv", ["corner", "l_um", "w_um", "on_na_per_um_at_vdd", "on_na_per_um_at_vdd_minus_0v1",
+                               "off_na_per_um_at_vdd"], rows)
 
     # Split the capacitance into wiring, width and ends
     rows, loads = [], {}
@@ -176,11 +187,13 @@ def main():
         ends = figures["cap_w100_ff"] - slope
         loads[corner] = (wire + ends, slope)
         total = wire + figures["cap_w100_ff"]
+        cells = [figures["cell_q0_ff"], figures["cell_q1_ff"]]
         rows.append([corner, f"{wire:.4f}", f"{figures['cap_w100_ff']:.4f}", f"{slope:.4f}", f"{ends:.4f}",
-                     f"{total:.4f}", f"{figures['cell_q0_ff']:.4f}", f"{figures['cell_q1_ff']:.4f}",
-                     f"{100 * (total / figures['cell_q0_ff'] - 1):+.1f}", f"{100 * (total / figures['cell_q1_ff'] - 1):+.1f}"])
-    write("capacitance.csv", ["corner", "wire_ff", "device_w1_ff", "device_ff_per_um", "device_ends_ff",
-                              "wire_plus_device_ff", "cell_q0_ff", "cell_q1_ff", "sum_vs_q0_pct", "sum_vs_q1_pct"], rows)
+                     f"{total:.4f}"] + [f"{cell:.4f}" for cell in cells]
+                    + [f"{100 * (total / cell - 1):+.2f}" for cell in cells])
+    write(out, "capacitance.csv", ["corner", "wire_ff", "device_w1_ff", "device_ff_per_um", "device_ends_ff",
+                                   "wire_plus_device_ff", "cell_q0_ff", "cell_q1_ff", "sum_vs_q0_pct",
+                                   "sum_vs_q1_pct"], rows)
 
     # Estimate the column swing and the width or strobe for 100 mV
     rows, estimates = [], {}
@@ -201,20 +214,20 @@ def main():
                          f"{1e9 * CELLS * SWING * (fixed + slope) * 1e-15 / mean:.4g}",
                          f"{1e3 * top * STROBE / (CELLS * slope * 1e-15):.4g}",
                          f"{1e9 * CELLS * SWING * slope * 1e-15 / mean:.4g}"])
-    write("swing.csv", ["corner", "l_um", "swing_mv_w1", "swing_mv_w1_falling_current", "w_um_for_100mv",
-                        "strobe_ns_for_100mv_w1", "swing_mv_wide_limit", "strobe_ns_wide_limit"], rows)
+    write(out, "swing.csv", ["corner", "l_um", "swing_mv_w1", "swing_mv_w1_falling_current", "w_um_for_100mv",
+                             "strobe_ns_for_100mv_w1", "swing_mv_wide_limit", "strobe_ns_wide_limit"], rows)
 
     # Compare with the extracted read bench
     rows = []
     for corner in ("tt", "ss_cold"):
-        swing, falling = estimates[corner, COMMITTED]
+        swing, falling = estimates[corner, pieces["l"]]
         measured = bench(corner)
-        print(f"{corner}: bench {measured:.4g} mV, estimate {swing:.4g} mV, with falling current {falling:.4g} mV",
-              flush=True)
-        rows.append([corner, f"{measured:.4g}", f"{swing:.4g}", f"{falling:.4g}"])
-    write("bench.csv", ["corner", "bench_swing_mv", "estimate_mv", "estimate_falling_current_mv"], rows)
+        print(f"{corner}: bench {measured:.4g} mV at L = {pieces['l']}, estimate {swing:.4g} mV, "
+              f"with falling current {falling:.4g} mV", flush=True)
+        rows.append([corner, pieces["l"], f"{measured:.4g}", f"{swing:.4g}", f"{falling:.4g}"])
+    write(out, "bench.csv", ["corner", "l_um", "bench_swing_mv", "estimate_mv", "estimate_falling_current_mv"], rows)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
