@@ -21,7 +21,7 @@ Findings of the first review
      - blocker
      - The read stack is 1.00/0.50, because a longer nfet_01v8 is stronger below threshold. The fault narrows MRG alone.
      - The read bench at tt with 16 samples on the extracted cell, and the faults check reporting read_stack_shrunk caught.
-     - Not built. Open as crave8t:spec:read_swing_tt and crave:unbuilt:fault/read_stack_shrunk.
+     - The read bench (xschem/tb_read.sch) reads two columns of 16 cells, and ``signoff run`` on commit 616d99b ran it at all seven corners with 16 samples on the extracted cell. At 1.00/0.50 the extracted bitline load left read_swing_tt at 89.8 mV at mean minus 3 sigma of a 200-sample run, so the read stack is now 1.00/0.80, which gave 121.9 mV in the sign-off and 111.2 mV at mean minus 4.2 sigma of 200 samples (doc/reports/read.rst). The same run reported read_stack_shrunk caught, 5 of 5 planted faults. The patch narrows MRG alone to 0.42 um in the schematic and the layout, and its tree passes drc and lvs. tests/test_read.py holds the bench's hand calculation, the swapped cases and the refused runs.
    * - R2
      - With 0.42/0.15 access devices a sweep of WBL to 0 V left Q high at fs_cold and fs_hot, and at tt 9 of 48 cells flipped only below 0 V.
      - blocker
@@ -51,7 +51,7 @@ Findings of the first review
      - major
      - The pattern bench sets its write pulse from the slowest write time with a factor of 2 in hand and keeps the 200 ns strobe.
      - The pattern bench at ss_cold with state_errors of 0, the write and read times in doc/reports, and the attempts in doc/attempts.
-     - Not built. Open as crave8t:spec:pattern_state and crave8t:spec:pattern_read.
+     - The read half is built. ``signoff run`` on commit 616d99b gave a read swing at ss_cold of mean 9.5 mV and 3.0 mV at mean minus 3 sigma, and doc/attempts/read_swing.rst holds the analysis and three attempts for the cold corners, which pattern_read at ss_cold shares. The pattern bench, the write pulse from the slowest write and state_errors at ss_cold are not built, and stay open as crave8t:spec:pattern_state and crave8t:spec:pattern_read.
    * - R7
      - About 500 ngspice runs at 4 to 6 s of model loading each, with a 16x4 array over 32 cycles, needed at least 38 minutes for the spec stage alone.
      - blocker

@@ -47,3 +47,5 @@ What is left
 ------------
 
 The two access columns set most of the width, and the write row needs them at least as strong as today's 1.50/0.30. At that width the devices and minimum gaps alone need 12.09 um2, so with single-finger access devices the area row is out of reach, and the sizing study shows that the write row asks for wider access devices still. The row stays open with its best figure of 13.265 um2 at the committed sizes. Folding the access devices into fingers is the remaining floorplan lever, and it changes the schematic, because narrow fingers behave differently below threshold.
+
+The read stack then grew from 1.00/0.50 to 1.00/0.80, because the extracted bitline load left read_swing_tt at 89.8 mV with the shorter stack (doc/reports/read.rst). Both read gates lie along the cell's width, so the cell grew by 0.60 um to 8.18 um, and ``signoff run`` on commit 616d99b gave 14.315 um2. The bound of attempt 3 grows by the same 0.60 um to 13.14 um2, and even the smallest candidate of the sizing grid now draws 7.035 um by 1.75 um, 12.31 um2. The area row's best figure is 14.315 um2.

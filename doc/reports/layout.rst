@@ -24,7 +24,7 @@ The write and storage devices have horizontal gates, so their widths lie along x
      - MAR (1.50/0.30), MNR (0.84/0.30)
      - MAR and MNR share the QB contact. The p-tap sits in the notch beside MNR.
    * - Read
-     - MRG and MRA side by side (1.00/0.50)
+     - MRG and MRA side by side (1.00/0.80)
      - Gates run vertically and the 1.00 um width lies along y. The RWL contact sits above MRA, and the MRG source has its own contact strapped to the VSS rail.
 
 The QB gate line runs from MNL into MPL, and the Q gate line from MPR through MNR, up the read gap and over the read diffusion into MRG. Q runs on local interconnect and QB on metal1.
@@ -55,7 +55,7 @@ Cells mirror about their top and bottom edges in an array. All diffusion stays h
 Results
 -------
 
-``signoff run signoff/crave8t.toml`` on commit 166d48b gave these results for the cell.
+``signoff run signoff/crave8t.toml`` on commit 616d99b gave these results for the cell.
 
 .. list-table::
    :header-rows: 1
@@ -67,16 +67,16 @@ Results
    * - lvs
      - pass, 8 devices and 7 ports match, in the configured port order
    * - pex
-     - pass, 7.85 fF and 42 resistors of wiring
+     - pass, 8.11 fF and 42 resistors of wiring
    * - area
-     - 13.27 um2, over the limit of 12 um2
+     - 14.315 um2, over the limit of 12 um2
 
-The extracted devices have the schematic's sizes: pull-ups 0.42/0.25, pull-downs 0.84/0.30, access devices 1.50/0.30 and read devices 1.00/0.50. The cell is 7.58 um wide and 1.75 um tall, and the GDS bounding box equals the drawn one.
+The extracted devices have the schematic's sizes: pull-ups 0.42/0.25, pull-downs 0.84/0.30, access devices 1.50/0.30 and read devices 1.00/0.80. The cell is 8.18 um wide and 1.75 um tall, and the GDS bounding box equals the drawn one.
 
 Area
 ----
 
-The area row stays open. The floorplans drawn so far, and the bounds that the rules set on them, are recorded in doc/attempts/area.rst.
+The area row stays open. The floorplans drawn so far, and the bounds that the rules set on them, are recorded in doc/attempts/area.rst. The read stack grew from 0.50 um to 0.80 um long for the read_swing_tt row, which widened the cell by 0.60 um from 7.58 um (doc/reports/read.rst).
 
 What was not checked
 --------------------
