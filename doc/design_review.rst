@@ -63,7 +63,7 @@ Findings of the first review
      - major
      - Every mismatch row is sized for mean minus 4.2 sigma with crave's 200-sample run, and make yield-long compares only the 1% quantile with its interval.
      - Each mismatch row rerun on the extracted netlist with the instance order permuted, and the yield-long report.
-     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner. hold_snm and leakage stay met in both orders, and write_margin misses fs_cold and fs_hot in both, as it does in the sign-off. drv is met wherever it has a figure, but the batched drv deck gave no figure for two of the 16 samples at ss_cold in both orders and for 14 of the 16 at sf_cold in the permuted order. In those samples the forcing current and the signed SNM put the turn to bistable in different coarse steps, so the 5 mV refinement missed the crossing that the post script takes. The drv bench shares that weakness (doc/attempts/write_margin.rst), and until it refines where the signed SNM crosses zero, R8's rerun of drv is not met.
+     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin, read_swing and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner, on commit cba49a8. No row changes its verdict with the order. hold_snm and leakage stay met in both orders, write_margin misses fs_cold and fs_hot in both, and read_swing misses ss_cold, sf_cold and fs_cold in both, as they do in the sign-off. drv is met at the six corners where it has a figure, but at ss_cold the batched drv deck gave no figure for any of the 16 samples in either order. In those samples the 5 mV refinement missed the crossing of the signed SNM that the post script takes. The drv bench shares that weakness (doc/attempts/write_margin.rst), and until it refines where the signed SNM crosses zero, R8's rerun of drv is not met.
 
 Cases of the second review
 --------------------------

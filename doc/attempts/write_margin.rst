@@ -48,4 +48,4 @@ With 0.20 um pull-downs, write_margin was met at every corner over the samples t
 What is left
 ------------
 
-The write at fs_hot needs about 45 mV more mean than the starting sizes give to meet the row at 3 sigma, and about 55 mV more at 4.2 sigma. Attempt 3 shows that the 3 sigma figure is within reach with a stronger access device and a slightly longer pull-up, so the row is not out of reach. Two things stand between those sizes and sign-off. The drv bench must refine where the signed SNM crosses zero rather than where the forcing current first turns bistable. The same weakness shows at the committed sizes, where the batched drv deck of doc/reports/permuted.rst gave no figure for two of 16 extracted samples at ss_cold and for 14 of 16 at sf_cold with the devices in a permuted order. The low-node lift of a half-selected cell with a strong access device is a stability question of its own, which the write bench's start window should not settle alone. The row stays open with its best signed-off figure, 7.0 mV at fs_hot at the starting sizes.
+The write at fs_hot needs about 45 mV more mean than the starting sizes give to meet the row at 3 sigma, and about 55 mV more at 4.2 sigma. Attempt 3 shows that the 3 sigma figure is within reach with a stronger access device and a slightly longer pull-up, so the row is not out of reach. Two things stand between those sizes and sign-off. The drv bench must refine where the signed SNM crosses zero rather than where the forcing current first turns bistable. The same weakness shows at the committed sizes, where the batched drv deck of doc/reports/permuted.rst on commit cba49a8 gave no figure for any of the 16 extracted samples at ss_cold, in the extracted order and in a permuted order. The low-node lift of a half-selected cell with a strong access device is a stability question of its own, which the write bench's start window should not settle alone. The row stays open with its best signed-off figure, 7.0 mV at fs_hot at the starting sizes.

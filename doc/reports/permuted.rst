@@ -1,9 +1,9 @@
 Mismatch rows with the instance order permuted
 ==============================================
 
-Design review R8 asks that every mismatch row still pass when the devices of the extracted netlist come in another order, because the kit draws each device's mismatch in netlist order and any layout edit renumbers the devices. This report reruns each row on the extracted crave8t in its extracted order and in a permuted order, with 16 samples at each corner, and judges it as the specification does, at mean minus 3 sigma for hold and write and mean plus 3 sigma for drv and leakage.
+Design review R8 asks that every mismatch row still pass when the devices of the extracted netlist come in another order, because the kit draws each device's mismatch in netlist order and any layout edit renumbers the devices. This report reruns each row on the extracted crave8t in its extracted order and in a permuted order, with 16 samples at each corner, and judges it as the specification does, at mean minus 3 sigma for hold, write and read and mean plus 3 sigma for drv and leakage.
 
-It was made on commit 8446861-dirty with ``python3 studies/permuted_order.py --report doc/reports/permuted.rst``, after ``signoff run signoff/crave8t.toml`` had written the extracted netlist. Hold, drv and write ran in crave's batched decks with seed 1, and leakage in the leak bench with seeds 1 to 16.
+It was made on commit cba49a8 with ``python3 studies/permuted_order.py --report doc/reports/permuted.rst``, after ``signoff run signoff/crave8t.toml`` had written the extracted netlist. Hold, drv and write ran in crave's batched decks with seed 1, and read_swing and leakage in their benches with seeds 1 to 16.
 
 The permuted order is X5 X0 X6 X4 X1 X7 X2 X3.
 
@@ -83,8 +83,8 @@ Results
      - sf_cold
      - 258.2 / 17.9
      - 311.8, met
-     - nan / nan
-     - nan, unmet
+     - 256.0 / 22.7
+     - 324.1, met
    * - drv
      - sf_hot
      - 155.8 / 16.9
@@ -96,7 +96,7 @@ Results
      - 113.6 / 17.7
      - 166.6, met
      - 120.8 / 23.8
-     - 192.1, met
+     - 192.2, met
    * - drv
      - fs_hot
      - 224.3 / 17.0
@@ -145,14 +145,56 @@ Results
      - 0.1, unmet
      - 28.4 / 9.1
      - 1.3, unmet
+   * - read_swing
+     - tt
+     - 188.0 / 22.0
+     - 121.9, met
+     - 189.0 / 21.0
+     - 126.2, met
+   * - read_swing
+     - ss_cold
+     - 9.5 / 2.2
+     - 3.0, unmet
+     - 9.4 / 1.9
+     - 3.7, unmet
+   * - read_swing
+     - ff_hot
+     - 506.7 / 0.9
+     - 504.1, met
+     - 506.8 / 0.5
+     - 505.3, met
+   * - read_swing
+     - sf_cold
+     - 98.1 / 14.6
+     - 54.4, unmet
+     - 99.1 / 14.2
+     - 56.6, unmet
+   * - read_swing
+     - sf_hot
+     - 506.7 / 0.2
+     - 506.2, met
+     - 506.8 / 0.2
+     - 506.3, met
+   * - read_swing
+     - fs_cold
+     - 4.0 / 1.2
+     - 0.4, unmet
+     - 3.8 / 1.0
+     - 0.8, unmet
+   * - read_swing
+     - fs_hot
+     - 226.2 / 22.8
+     - 157.8, met
+     - 226.4 / 21.2
+     - 162.8, met
    * - leakage
      - tt
-     - 0.3 / 0.0
+     - 0.2 / 0.0
      - 0.4, met
-     - 0.3 / 0.0
+     - 0.2 / 0.0
      - 0.4, met
 
 Verdict
 -------
 
-These rows change their verdict with the order: drv at sf_cold.
+No row changes its verdict with the order.
