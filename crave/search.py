@@ -58,17 +58,17 @@ class Limit:
         return figure - self.value if self.floor else self.value - figure
 
 
-def limits(path=LIMITS):
-    """Read the limits of the rows that the search closes from the locked limits file"""
+def limits(path=LIMITS, rows=ROWS):
+    """Read the limits of the named rows, by default those that the search closes, from the locked limits file"""
     if not Path(path).is_file():
         raise SearchError(f"limits file {path} not found")
     try:
-        rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+        locked = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
     except tomllib.TOMLDecodeError as error:
         raise SearchError(f"cannot read limits file {path}: {error}") from None
     found = {}
-    for figure, name in ROWS.items():
-        row = rows.get(name)
+    for figure, name in rows.items():
+        row = locked.get(name)
         if row is None:
             raise SearchError(f"limits file {path} has no row {name}")
         if ("min" in row) == ("max" in row):

@@ -19,8 +19,6 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
 SAMPLES = 16
 SIGMAS = 3.0
 SHUFFLE_SEED = 8
-LEAK_LIMIT = 50.0
-READ_LIMIT = 100.0
 
 # Rows of the specification with mismatch, their batch and supply
 ROWS = {"hold_snm": ("hold", 0.4), "drv": ("drv", 0.5), "write_margin": ("write", 0.5)}
@@ -90,8 +88,7 @@ def main(argv=None):
     permuted = out / "crave8t_permuted.spice"
     order = permute(netlist, permuted)
     print(f"permuted the devices of {netlist} into the order {' '.join(order)}", flush=True)
-    limits = search.limits()
-    limit_of = {"hold_snm": limits["hold"], "drv": limits["drv"], "write_margin": limits["write"]}
+    limit_of = search.limits(rows={row: row for row in list(ROWS) + list(BENCHES)})
 
     # Run each row with 16 samples in both orders
     jobs = []
@@ -114,24 +111,23 @@ def main(argv=None):
     # Judge each row as the specification does
     rows = []
     for row in list(ROWS) + ["read_swing", "leakage"]:
-        floor = row in ("hold_snm", "write_margin", "read_swing")
-        limit = {"leakage": LEAK_LIMIT, "read_swing": READ_LIMIT}.get(row) or limit_of[row].value
+        limit = limit_of[row]
         for corner in CORNERS if row != "leakage" else ("tt",):
             line = [row, corner]
             for label in ("extracted", "permuted"):
-                mean, sigma, value = judged(results[label, row, corner].values, floor)
-                met = value >= limit if floor else value <= limit
+                mean, sigma, value = judged(results[label, row, corner].values, limit.floor)
+                met = limit.margin(value) >= 0
                 line += [mean, sigma, value, "met" if met else "unmet"]
             rows.append(line)
             print(f"{row:13s} {corner:8s} extracted {line[4]:8.2f} ({line[5]}), permuted {line[8]:8.2f} ({line[9]})",
                   flush=True)
     if arguments.report:
-        write_report(rows, order, arguments.report, limit_of)
+        write_report(rows, order, arguments.report)
         print(f"wrote {arguments.report}")
     return 0
 
 
-def write_report(rows, order, path, limit_of):
+def write_report(rows, order, path):
     commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     changed = [row for row in rows if row[5] != row[9]]

@@ -3,20 +3,15 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from crave import spice
+from crave import search
+from permuted_order import bench_samples
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/signoff/crave8t/netlists/crave8t.spice"
-DECK = ROOT / "build/benches/read.spice"
 CORNERS = ("tt", "sf_cold", "ss_cold", "fs_cold")
-SAMPLES = 16
 SIGMAS = 3.0
-LIMIT = 100.0
 
 RBL_PIECE = re.compile(r"^RBL(__\S*)?$", re.IGNORECASE)
 DEVICE = re.compile(r"^[xX]\S*\s")
@@ -45,7 +40,7 @@ def no_wiring(lines):
     """Drop every wiring capacitor on an RBL piece, the lightest route possible"""
     _, pieces = rbl_nets(lines)
     return [line for line in lines
-            if not (line[:1] in "cC" and {word for word in line.split()[1:3]} & pieces)]
+            if not (line[:1] in "cC" and set(line.split()[1:3]) & pieces)]
 
 
 VARIANTS = {
@@ -54,17 +49,6 @@ VARIANTS = {
     "no_rbl_wiring": no_wiring,
     "both": lambda lines: no_wiring(shared_drain(lines)),
 }
-
-
-def run(netlist, corner, folder, workers):
-    """Run the read bench on one netlist at one corner, one seed a sample"""
-    def one(seed):
-        result = spice.run(DECK, corner=corner, cells=[netlist], mismatch=True, seed=seed, folder=folder,
-                           expect=["swing_mv"])
-        return result.figures["swing_mv"]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return np.array(list(pool.map(one, range(1, SAMPLES + 1))))
 
 
 def main(argv=None):
@@ -78,23 +62,24 @@ def main(argv=None):
         raise SystemExit(f"error: {args.netlist} not found, run signoff run first")
     args.out.mkdir(parents=True, exist_ok=True)
     lines = args.netlist.read_text().splitlines()
+    limit = search.limits(rows={"read_swing": "read_swing"})["read_swing"]
 
     # Write each variant of the extracted cell
     netlists = {}
     for name, edit in VARIANTS.items():
+        edited = edit(lines)
         netlists[name] = args.out / f"{name}.spice"
-        netlists[name].write_text("\n".join(edit(lines)) + "\n")
-        dropped = len(lines) - len(edit(lines))
-        print(f"wrote {netlists[name]}, {dropped} lines dropped", flush=True)
+        netlists[name].write_text("\n".join(edited) + "\n")
+        print(f"wrote {netlists[name]}, {len(lines) - len(edited)} lines dropped", flush=True)
 
     # Run every variant at every corner
     rows = ["variant,corner,mean_mv,sigma_mv,mean_minus_3sigma_mv,met"]
     for corner in args.corners.split(","):
         for name, netlist in netlists.items():
-            swings = run(netlist, corner, args.out, args.workers)
+            swings = bench_samples("read_swing", corner, netlist, args.out, args.workers)
             mean, sigma = swings.mean(), swings.std(ddof=1)
             low = mean - SIGMAS * sigma
-            rows.append(f"{name},{corner},{mean:.2f},{sigma:.2f},{low:.2f},{low >= LIMIT}")
+            rows.append(f"{name},{corner},{mean:.2f},{sigma:.2f},{low:.2f},{limit.margin(low) >= 0}")
             print(f"{corner} {name}: mean {mean:.2f} mV, sigma {sigma:.2f} mV, mean minus 3 sigma {low:.2f} mV",
                   flush=True)
     table = args.out / "read_bounds.csv"

@@ -45,6 +45,14 @@ def test_limits_come_from_the_lock(limits):
     assert (limits["area"].value, limits["area"].floor) == (12.0, False)
 
 
+def test_limits_of_other_named_rows():
+    named = search.limits(rows={"read": "read_swing", "leak": "leakage"})
+    assert (named["read"].value, named["read"].floor) == (100.0, True)
+    assert (named["leak"].value, named["leak"].floor) == (50.0, False)
+    with pytest.raises(search.SearchError, match="no row nosuchrow"):
+        search.limits(rows={"missing": "nosuchrow"})
+
+
 def test_each_failing_candidate_is_just_past_its_row(limits):
     held, drv, write = failing()
     assert held.monte["hold", "sf_cold"].judged(limits["hold"]) == pytest.approx(24.84)
