@@ -146,7 +146,7 @@ A wider stack adds current and drain capacitance alike, so the swing can never b
 
 At tt the estimate lies 2.3% above the extracted bench. At ss_cold it lies 3.5 mV above, because the rising RWL kicks RX, the node between MRG and MRA, up to 86 mV, and at ss_cold MRG takes about 70 ns to pull it back, so that little charge leaves RBL in that time. That run was made at L = 0.50 um only.
 
-So no width of the stack gives 100 mV in 200 ns at ss_cold or fs_cold, even before mismatch takes its share. A read there needs about 1.6 us at ss_cold and 2.7 us at fs_cold, plus the 70 ns of the RX kick. At sf_cold the nominal swing is 96 mV at W = 1.00 um, and the 16 samples spread with a sigma of 15% of the mean. Mismatch shrinks as the square root of the gate area, but the current per micron also falls with width there, so mean minus 3 sigma reaches 100 mV only at a width of several microns. The cell is 1.75 um tall, and the read stack is as wide as the height allows.
+So no width of the stack gives 100 mV in 200 ns at ss_cold or fs_cold, even before mismatch takes its share. A read there needs about 1.6 us at ss_cold and 2.7 us at fs_cold, plus the 70 ns of the RX kick. At sf_cold the nominal swing is 96 mV at W = 1.00 um, and the 16 samples spread with a sigma of 15% of the mean. Mismatch shrinks as the square root of the gate area. Taking the swing as 170 W / (W + 0.77) mV, which gives 96 mV at 1.00 um and the limit of the table as W grows, and the sigma as 15% of the mean over the square root of W in um, mean minus 3 sigma reaches 100 mV at about W = 3 um. The current per micron also falls with width at sf_cold, so the real width is larger still. The read stack's 1.00 um width lies along the 1.75 um height of the cell, so a 3 um stack needs a new floorplan.
 
 Attempt 1: a longer read stack
 ------------------------------
@@ -204,14 +204,14 @@ A longer stack gains about 20% of current from 0.50 to 0.80 um and less beyond, 
 Attempt 2: a shared RBL drain with the mirrored neighbour
 ---------------------------------------------------------
 
-The plan shares the RBL drain of MRA with the mirrored cell above or below, which halves the drain's junction on RBL. The committed cell has its read stack on its side, with the RBL drain at the right end of the cell and not on a mirrored edge, so sharing the drain needs a new floorplan. Before drawing one, ``python3 studies/read_bounds.py`` on commit 616d99b measured what it could give at most. It halved the area and perimeter of MRA's RBL diffusion in the extracted netlist of the sign-off and ran the read bench with seeds 1 to 16, the seeds of the sign-off. The gate overlap of MRA stays, because each cell keeps its own gate.
+The plan shares the RBL drain of MRA with the mirrored cell above or below, which halves the drain's junction on RBL. The committed cell has its read stack on its side, with the RBL drain at the right end of the cell and not on a mirrored edge, so sharing the drain needs a new floorplan. Before drawing one, ``python3 studies/read_bounds.py`` measured what it could give at most, first on commit 616d99b and again on commit 65542a2, which repeated the first figures to the 0.1 mV they were recorded to. It halved the area and perimeter of MRA's RBL diffusion in the extracted netlist of the sign-off and ran the read bench with seeds 1 to 16, the seeds of the sign-off. The gate overlap of MRA stays, because each cell keeps its own gate.
 
 Attempt 3: a lighter RBL route
 ------------------------------
 
-The RBL of the committed cell runs on met2 across the full cell height, over the RWL and WWL lines on met3 and beside the VSS and VDD straps. No route can carry less than no wiring at all, so the same study dropped all 17 wiring capacitors of the RBL pieces from the extracted netlist, alone and together with the shared drain. Both variants are bounds, not layouts.
+The RBL of the committed cell runs on met2 across the full cell height, under the RWL and WWL lines on met3 and across the VDD and VSS rails on met1, with WBL and WBLB beside it on met2. No route can carry less than no wiring at all, so the same study dropped all 17 wiring capacitors of the RBL pieces from the extracted netlist, alone and together with the shared drain. Both variants are bounds, not layouts.
 
-Mean minus 3 sigma of 16 samples with the read stack at 1.00/0.80, in mV:
+Mean minus 3 sigma of 16 samples with the read stack at 1.00/0.80, in mV, as the study prints it:
 
 .. list-table::
    :header-rows: 1
@@ -222,27 +222,27 @@ Mean minus 3 sigma of 16 samples with the read stack at 1.00/0.80, in mV:
      - No RBL wiring
      - Both
    * - tt
-     - 121.9
-     - 144.0
-     - 193.4
-     - 256.5
+     - 121.91
+     - 144.00
+     - 193.36
+     - 256.47
    * - sf_cold
-     - 54.4
-     - 62.4
-     - 93.8
-     - 120.6
+     - 54.38
+     - 62.43
+     - 93.75
+     - 120.58
    * - ss_cold
-     - 3.1
-     - 3.7
-     - 4.8
-     - 6.5
+     - 3.05
+     - 3.65
+     - 4.77
+     - 6.45
    * - fs_cold
-     - 0.4
-     - 0.5
-     - 0.6
-     - 0.8
+     - 0.39
+     - 0.47
+     - 0.58
+     - 0.80
 
-The extracted column repeats the sign-off's figures to 0.01 mV. Even the bound with no wiring and a shared drain leaves ss_cold and fs_cold below 7 mV. At sf_cold only that bound reaches the row, and a real route keeps most of its 0.46 fF, so no route was drawn.
+The extracted column repeats the sign-off's figures, which give 3.045 mV at ss_cold. Even the bound with no wiring and a shared drain leaves ss_cold and fs_cold below 7 mV. At sf_cold only that bound reaches the row, and a real route keeps most of its 0.46 fF, so no route was drawn.
 
 Where the row stands
 --------------------
