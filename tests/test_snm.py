@@ -89,6 +89,37 @@ def test_squares_sit_where_the_hand_fit_puts_them(report):
     assert (x0, y0, side) == pytest.approx((0.3, 0.0, 0.1), abs=0.5e-3)
 
 
+@pytest.mark.parametrize("gap, expected", [
+    ([0.0, 0.01, 0.02, 0.03, 0.029], (0.03, 3)),
+    ([0.0, 0.01, 0.03, 0.03], (0.03, 2)),
+    ([-0.05, -0.04, -0.03, -0.02, -0.021], (-0.02, 3)),
+    ([-0.03, -0.02, -0.025, -0.01, 0.0], (-0.02, 1)),
+], ids=["open, peak next to the end", "open, flat at the end", "closed, least negative next to the end",
+        "closed, rising tail dropped"])
+def test_lobe_searches_up_to_the_end_of_its_range(report, gap, expected):
+    found = snm.lobe(np.array(gap))
+    report(f"lobe of {gap}: {found[0] * 1e3:.1f} mV at index {found[1]}")
+    assert found == (pytest.approx(expected[0], abs=1e-12), expected[1])
+
+
+def test_just_closed_lobe_has_no_square(report):
+    # Put both curves on the line Q + QB = VDD where QB <= VDD/2, on a grid of 1/1024 V
+    # so that both rotate to exactly the same v and the high lobe is exactly zero
+    top = 0.5
+    sweep = np.arange(513) / 1024
+    forward = (sweep, top - sweep)
+    backward = (sweep, np.where(sweep <= top / 2, top - sweep, np.maximum(0.0, 1.0 - 3 * sweep)))
+    lobes = snm.lobes(forward, backward)
+    found = snm.squares(forward, backward)
+    report(f"high lobe just closed: high {lobes.high * 1e3:.2f} mV, low {lobes.low * 1e3:.2f} mV, squares {found}")
+    assert lobes.high == 0
+    assert found["high"] is None
+
+    # Take the hand square of the low lobe, corner (0, 1/3) under Q + QB = 0.5, side 1/12 V
+    assert found["low"][2] == pytest.approx(1 / 12, abs=1e-3)
+    assert lobes.low == pytest.approx(1 / 12, abs=1e-3)
+
+
 @pytest.fixture(scope="module")
 def butterfly(built):
     """Run the hold bench once at tt and 0.4 V on the schematic"""
@@ -135,6 +166,34 @@ def test_post_script_takes_either_level(butterfly, tmp_path, capsys, level):
     assert printed["snm_mv"] == pytest.approx(printed[f"snm_bitlines_{level}_mv"], abs=1e-3)
     other = "vss" if level == "vdd" else "vdd"
     assert printed[f"snm_bitlines_{level}_mv"] < printed[f"snm_bitlines_{other}_mv"] - 10
+
+
+RAMP = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
+CAPPED = 80.0
+FULL = 100.0
+
+
+@pytest.mark.parametrize("shrunk", [
+    {"vdd": "high"}, {"vss": "high"}, {"vdd": "low"}, {"vss": "low"},
+    {"vdd": "high", "vss": "low"}, {"vdd": "low", "vss": "high"},
+], ids=lambda shrunk: ", ".join(f"{lobe} at {level}" for level, lobe in shrunk.items()))
+def test_post_script_takes_each_lobe_from_the_worse_level(tmp_path, capsys, report, shrunk):
+    # Cap one curve 40 mV below VDD, the forward curve for the low lobe and the backward one for the high lobe
+    for level in post.LEVELS:
+        for name, lobe in (("forward", "low"), ("backward", "high")):
+            output = np.minimum(RAMP, VDD - 0.04) if shrunk.get(level) == lobe else RAMP
+            write_vtc(tmp_path / f"{name}_{level}.txt", SWEEP, output)
+    assert post.main(["hold", str(tmp_path)]) == 0
+    printed = spice.figures(capsys.readouterr().out)
+    report(f"{shrunk}: high {printed['snm_high_mv']:.2f} mV, low {printed['snm_low_mv']:.2f} mV")
+
+    # Take the hand square of a capped low lobe, the high one being its mirror. Its corner moves down the
+    # ramp to (2 d, 0.3 - d), and the side is the lesser of 0.06 + d under the cap and 0.1 - d under the
+    # ramp, so d = 0.02 and the side 0.08.
+    for lobe in ("high", "low"):
+        expected = CAPPED if lobe in shrunk.values() else FULL
+        assert printed[f"snm_{lobe}_mv"] == pytest.approx(expected, abs=0.5)
+    assert printed["snm_mv"] == pytest.approx(CAPPED, abs=0.5)
 
 
 GARBLED = {

@@ -167,6 +167,45 @@ def test_bad_requests_fail(report, change, says):
     report(f"{says}: {error.value}")
 
 
+@pytest.mark.parametrize("vdd", [0.0, -1e-9])
+def test_supply_at_or_below_zero_fails(report, vdd):
+    with pytest.raises(vtc.VtcError, match="positive number") as error:
+        vtc.check_levels(vdd, 0.0, 0.0)
+    report(f"supply {vdd} V: {error.value}")
+
+
+def test_supply_just_above_zero_passes(report):
+    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
+    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+    vtc.check_levels(1e-6, 0.0, 0.0)
+    found = vtc.inverter_input(up, down, None, 1e-3, 0.0, 0.0, np.array([0.5e-3]), False)
+    report(f"supply 1 mV: input {found[0] * 1e3:.3f} mV at an output of 0.5 mV")
+    assert np.all(np.isfinite(found))
+
+
+@pytest.mark.parametrize("repeat, refused", [(None, False), (2000, True), (5000, True)],
+                         ids=["falling", "flat at 2000", "flat at 5000"])
+def test_flat_solved_input_is_not_monotonic(monkeypatch, report, repeat, refused):
+    # Hand the transfer a solved input that falls at every step but, where asked, repeats one value
+    def solved(*arguments):
+        outputs = arguments[-2]
+        inputs = np.linspace(VDD, 0.0, len(outputs))
+        if repeat is not None:
+            inputs[repeat + 1] = inputs[repeat]
+        return inputs
+
+    monkeypatch.setattr(vtc, "inverter_input", solved)
+    sweep = np.linspace(0, VDD, 401)
+    if not refused:
+        found = vtc.transfer((None, None, None), VDD, VDD, 0.0, False, sweep)
+        report(f"input falling at every step: {len(found)} points resampled")
+        assert len(found) == len(sweep)
+        return
+    with pytest.raises(vtc.VtcError, match="not monotonic") as error:
+        vtc.transfer((None, None, None), VDD, VDD, 0.0, False, sweep)
+    report(f"input repeated at output sample {repeat}: {error.value}")
+
+
 def test_nominal_snm_against_hold_bench(built, device_sweeps, report):
     left, right = sides(device_sweeps("tt", 27))
 
