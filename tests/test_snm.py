@@ -12,6 +12,9 @@ VDD = 0.4
 STEP = 1e-3
 SWEEP = np.arange(0, VDD + STEP / 2, STEP)
 
+# Take inverters flat at the rails with a linear ramp from 0.1 V to 0.3 V
+RAMP = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
+
 
 def step_inverter(threshold, sweep=SWEEP, top=VDD):
     """Ideal inverter that switches at threshold"""
@@ -63,9 +66,7 @@ def test_step_inverters_give_half_supply(report):
 
 
 def test_piecewise_linear_square(report):
-    # Take inverters flat at the rails with a linear ramp from 0.1 V to 0.3 V
-    ramp = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
-    lobes = snm.lobes((SWEEP, ramp), (SWEEP, ramp))
+    lobes = snm.lobes((SWEEP, RAMP), (SWEEP, RAMP))
 
     # Take the hand square of the low lobe, lower-left corner (0, 0.3) on the backward curve
     # and upper-right corner (s, 0.3 + s) under QB = 0.4, which gives s = 0.1. Moving the
@@ -78,8 +79,7 @@ def test_piecewise_linear_square(report):
 
 
 def test_squares_sit_where_the_hand_fit_puts_them(report):
-    ramp = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
-    found = snm.squares((SWEEP, ramp), (SWEEP, ramp))
+    found = snm.squares((SWEEP, RAMP), (SWEEP, RAMP))
     report(f"linear ramps: squares {found}")
 
     # Expect the low square at (0, 0.3) and the high one mirrored at (0.3, 0)
@@ -168,7 +168,6 @@ def test_post_script_takes_either_level(butterfly, tmp_path, capsys, level):
     assert printed[f"snm_bitlines_{level}_mv"] < printed[f"snm_bitlines_{other}_mv"] - 10
 
 
-RAMP = np.clip((0.3 - SWEEP) / 0.2, 0, 1) * VDD
 CAPPED = 80.0
 FULL = 100.0
 

@@ -1,5 +1,7 @@
 """Closed-form VTCs"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 import sympy
@@ -16,6 +18,11 @@ CORNERS = [("tt", 27), ("ss", -40), ("ff", 85), ("sf", -40), ("fs", 85)]
 
 # Hold with the write bitlines at VDD and at VSS, and the paper's read case
 CASES = {"hold_vdd": (VDD, 0.0), "hold_vss": (0.0, 0.0), "read": (VDD, VDD)}
+
+# Name hand-picked models of the committed latch at 27 C
+UP = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
+DOWN = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+ACCESS = device.Model("nfet", 1.5, 0.3, 7.7e-14, 1.45, 0.0, 27.0)
 
 
 def sides(sweeps):
@@ -80,8 +87,8 @@ def test_three_devices_have_no_closed_form():
 
 
 def test_paper_hold_without_access_is_the_pair_solution():
-    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
-    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+    up = UP
+    down = DOWN
     outputs = np.array([0.01, 0.2, 0.39])
     vt = up.vt
     written = (down.n * up.n / (down.n + up.n) * vt
@@ -91,8 +98,8 @@ def test_paper_hold_without_access_is_the_pair_solution():
 
 
 def test_junctions_move_the_input_the_right_way(report):
-    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
-    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
+    up = UP
+    down = DOWN
     outputs = np.array([0.1, 0.2, 0.3])
     bare = vtc.inverter_input(up, down, None, VDD, VDD, 0.0, outputs, False)
 
@@ -124,12 +131,8 @@ def test_junctions_move_the_input_the_right_way(report):
 
 
 def test_butterfly_at_a_quarter_volt():
-    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
-    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
-    access = device.Model("nfet", 1.5, 0.3, 7.7e-14, 1.45, 0.0, 27.0)
-
     # Survive the output sample that both grids hold at 0.25 V / 1000, once a failure
-    forward, backward = vtc.butterfly((up, down, access), (up, down, access), 0.25, 0.25, False)
+    forward, backward = vtc.butterfly((UP, DOWN, ACCESS), (UP, DOWN, ACCESS), 0.25, 0.25, False)
     assert np.all(np.diff(forward[1]) <= 0) and snm.lobes(forward, backward).snm > 0
 
 
@@ -155,9 +158,8 @@ def test_butterfly_of_a_symmetric_cell(device_sweeps, report):
     ({"swap": True}, "pfet, nfet and nfet"),
 ])
 def test_bad_requests_fail(report, change, says):
-    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, change.get("eta", 0.0), 27.0)
-    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
-    access = device.Model("nfet", 1.5, 0.3, 7.7e-14, 1.45, 0.0, 27.0)
+    up = dataclasses.replace(UP, eta=change.get("eta", 0.0))
+    down, access = DOWN, ACCESS
     if change.get("swap"):
         up, down = down, up
     request = {"vdd": VDD, "vbl": VDD, "wl": 0.0, "vout": np.array([0.2]), "dibl": False}
@@ -175,34 +177,35 @@ def test_supply_at_or_below_zero_fails(report, vdd):
 
 
 def test_supply_just_above_zero_passes(report):
-    up = device.Model("pfet", 0.42, 0.25, 9e-14, 1.73, 0.0, 27.0)
-    down = device.Model("nfet", 0.84, 0.3, 4.6e-14, 1.43, 0.0, 27.0)
     vtc.check_levels(1e-6, 0.0, 0.0)
-    found = vtc.inverter_input(up, down, None, 1e-3, 0.0, 0.0, np.array([0.5e-3]), False)
+    found = vtc.inverter_input(UP, DOWN, None, 1e-3, 0.0, 0.0, np.array([0.5e-3]), False)
     report(f"supply 1 mV: input {found[0] * 1e3:.3f} mV at an output of 0.5 mV")
     assert np.all(np.isfinite(found))
 
 
-@pytest.mark.parametrize("repeat, refused", [(None, False), (2000, True), (5000, True)],
-                         ids=["falling", "flat at 2000", "flat at 5000"])
-def test_flat_solved_input_is_not_monotonic(monkeypatch, report, repeat, refused):
-    # Hand the transfer a solved input that falls at every step but, where asked, repeats one value
+def solved_input(repeat=None):
+    """Return a stand-in solver whose input falls at every output sample, or repeats one value"""
     def solved(*arguments):
-        outputs = arguments[-2]
-        inputs = np.linspace(VDD, 0.0, len(outputs))
+        inputs = np.linspace(VDD, 0.0, len(arguments[-2]))
         if repeat is not None:
             inputs[repeat + 1] = inputs[repeat]
         return inputs
+    return solved
 
-    monkeypatch.setattr(vtc, "inverter_input", solved)
+
+def test_falling_solved_input_is_resampled(monkeypatch, report):
+    monkeypatch.setattr(vtc, "inverter_input", solved_input())
     sweep = np.linspace(0, VDD, 401)
-    if not refused:
-        found = vtc.transfer((None, None, None), VDD, VDD, 0.0, False, sweep)
-        report(f"input falling at every step: {len(found)} points resampled")
-        assert len(found) == len(sweep)
-        return
+    found = vtc.transfer((None, None, None), VDD, VDD, 0.0, False, sweep)
+    report(f"input falling at every step: {len(found)} points resampled")
+    assert len(found) == len(sweep)
+
+
+@pytest.mark.parametrize("repeat", [2000, 5000])
+def test_flat_solved_input_is_not_monotonic(monkeypatch, report, repeat):
+    monkeypatch.setattr(vtc, "inverter_input", solved_input(repeat))
     with pytest.raises(vtc.VtcError, match="not monotonic") as error:
-        vtc.transfer((None, None, None), VDD, VDD, 0.0, False, sweep)
+        vtc.transfer((None, None, None), VDD, VDD, 0.0, False, np.linspace(0, VDD, 401))
     report(f"input repeated at output sample {repeat}: {error.value}")
 
 
