@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists benches layout test signoff check pending study search permuted yield-long yield-deep clean
+.PHONY: all netlists benches layout test signoff check pending study search search-resolved permuted yield-long yield-deep clean
 
 all: netlists benches layout
 
@@ -58,6 +58,11 @@ search: all
 	$(PYTHON) studies/sizing_candidates.py
 	$(PYTHON) -m crave.cli search --candidates studies/sizing_candidates.csv --samples 200 --best 2 \
 	  --out build/search --report doc/reports/sizing.rst
+
+# Judge the committed cell and the nearest write-capable candidate at the four skewed and slow corners
+search-resolved: all
+	$(PYTHON) -m crave.cli search --candidates studies/write_capable.csv --corners sf_cold,ss_cold,fs_cold,fs_hot \
+	  --samples 200 --best 1 --workers 6 --out build/search-resolved --report doc/reports/sizing.rst
 
 # Rerun the mismatch rows on the extracted cell with its devices in a permuted order, after a sign-off run
 permuted: all

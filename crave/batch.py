@@ -18,13 +18,16 @@ WRITE_BOTTOM = -0.3
 WRITE_STEP = 1e-3
 GAIN = 1e2
 BOTTOM_SHARE = 0.46
-HIGH_START = 0.9
-LOW_START = 0.2
+
+# Trip sweeps of the write bench, the forcing resistor on and off, the reach past the rails and the start's tolerance
+WRITE_FORCE_ON = 100
+WRITE_FORCE_OFF = 1e18
+WRITE_FORCE_REACH = 10e-3
+START_TOLERANCE = 0.5e-3
 
 # Forcing resistor of the drv bench, on and off
 FORCE_ON = 100
 FORCE_OFF = 1e18
-CURRENT_THRESHOLD = 1e-18
 # Allow 5 mV, because the same draw gave signed SNMs up to 2.5 mV apart at 600 mV in the two runs
 CHECK_TOLERANCE = 5e-3
 
@@ -148,23 +151,32 @@ def hold_samples(count, corner="tt", temp=None, vdd=0.4, seed=1, per_deck=PER_DE
 
 @dataclass
 class Figures:
-    """One figure of every cell of a batch in mV, NaN where a cell gave none, with the reason by cell"""
+    """One figure of every cell of a batch in mV, NaN where a cell gave none, with the reason by cell
+
+    A write batch also keeps each cell's lift in mV, the larger rise of the low node above
+    VSS at the start of its two sweeps, NaN where the cell gave no figure.
+    """
 
     values: np.ndarray
     reasons: dict = field(default_factory=dict)
+    lift: np.ndarray = None
 
     def __len__(self):
         return len(self.values)
 
 
 def join(parts):
-    """Join the figures of several decks, renumbering the reasons"""
+    """Join the figures of several decks, renumbering the reasons, and their lifts where any part has them"""
     values = []
     reasons = {}
     for part in parts:
         reasons.update({len(values) + index: reason for index, reason in part.reasons.items()})
         values += list(part.values)
-    return Figures(np.array(values, dtype=float), reasons)
+    lift = None
+    if any(part.lift is not None for part in parts):
+        lift = np.concatenate([np.full(len(part), np.nan) if part.lift is None else np.asarray(part.lift, dtype=float)
+                               for part in parts])
+    return Figures(np.array(values, dtype=float), reasons, lift)
 
 
 def write_deck(cells, vdd):
@@ -176,26 +188,44 @@ def write_deck(cells, vdd):
     curve of WBL against Q is continuous, and its turning point is the trip at which the
     write bench's downward WBL sweep flips the cell. The right side repeats it with QB and
     WBLB. The other bitline stays at VDD and the word line is asserted throughout.
+
+    Before the write sweeps, with both bitlines at VDD, the deck forces Q and then QB of
+    every cell through 100 Ohm from a shared source, as the write bench does, and a sense
+    source in each branch gives the forcing current, whose zeros are the cell's equilibria
+    at the start bias. The feedback sweep cannot find them, because just past its turning
+    point it loses hold of the node and drives the bitline up to tens of volts.
     """
     names = names_of(cells)
     count = len(names)
     lines = [f"* crave8t write trips of {count} cells",
-             f".param vdd={vdd} left=1",
+             f".param vdd={vdd} left=1 feedback=0 rq={WRITE_FORCE_ON:g} rqb={WRITE_FORCE_OFF:g}",
              "* Allow 500 Newton steps a point, because a sample at sf_hot failed every fallback at 100",
              ".option itl1=500 itl2=500",
              ".csparam sweep_top={vdd}",
              f".csparam sweep_bottom={{{BOTTOM_SHARE:g} * vdd}}",
+             f".csparam force_top={{vdd + {WRITE_FORCE_REACH:g}}}",
              "vsupply vdd 0 {vdd}",
              "vwwl wwl 0 {vdd}",
-             "vsweep sweep 0 {vdd}"]
+             "vsweep sweep 0 {vdd}",
+             "vforceq forceq 0 0",
+             "vforceqb forceqb 0 0"]
     for index, name in enumerate(names):
         cell = f"xcell{index}"
         lines += [f"{cell} wwl wbl{index} wblb{index} 0 vdd vdd 0 {name}",
-                  f"ewbl{index} wbl{index} vdd sweep {cell}.q {{{GAIN:g} * left}}",
-                  f"ewblb{index} wblb{index} vdd sweep {cell}.qb {{{GAIN:g} * (1 - left)}}",
+                  f"ewbl{index} wbl{index} vdd sweep {cell}.q {{{GAIN:g} * left * feedback}}",
+                  f"ewblb{index} wblb{index} vdd sweep {cell}.qb {{{GAIN:g} * (1 - left) * feedback}}",
                   f".nodeset v({cell}.q)={{left * vdd}} v({cell}.qb)={{(1 - left) * vdd}}"]
+        for node in ("q", "qb"):
+            lines += [f"vsense{node}{index} force{node} sense{node}{index} 0",
+                      f"rforce{node}{index} sense{node}{index} {cell}.{node} {{r{node}}}"]
     vectors = " ".join(f"v(xcell{index}.q) v(xcell{index}.qb) v(wbl{index}) v(wblb{index})" for index in range(count))
     control = [".control",
+               f"dc vforceq -{WRITE_FORCE_REACH:g} $&force_top {WRITE_STEP:g}",
+               "wrdata force_q.txt " + " ".join(f"i(vsenseq{index})" for index in range(count)),
+               f"alterparam rq={WRITE_FORCE_OFF:g}", f"alterparam rqb={WRITE_FORCE_ON:g}", "reset",
+               f"dc vforceqb -{WRITE_FORCE_REACH:g} $&force_top {WRITE_STEP:g}",
+               "wrdata force_qb.txt " + " ".join(f"i(vsenseqb{index})" for index in range(count)),
+               f"alterparam rqb={WRITE_FORCE_OFF:g}", "alterparam feedback=1", "reset",
                f"dc vsweep $&sweep_top $&sweep_bottom -{WRITE_STEP:g}", f"wrdata left.txt {vectors}",
                "alterparam left=0", "reset",
                f"dc vsweep $&sweep_top $&sweep_bottom -{WRITE_STEP:g}", f"wrdata right.txt {vectors}",
@@ -203,7 +233,66 @@ def write_deck(cells, vdd):
     return "\n".join(lines + control + [".end"]) + "\n"
 
 
-def trip(high, low, bitline, vdd):
+def zeros(sweep, current):
+    """Return the forced level in V at each zero of a forcing current, counted as ngspice's meas counts crossings
+
+    A zero lies between two points of the sweep where the current passes from above zero to
+    zero or below, or back, as the write bench counts them, and its level is interpolated
+    between the two points. A current that touches zero from above thus has two zeros.
+    """
+    above = current > 0
+    index = np.flatnonzero(above[:-1] != above[1:])
+    before, after = current[index], current[index + 1]
+    share = before / (before - after)
+    return sweep[index] + share * (sweep[index + 1] - sweep[index])
+
+
+def first_state(held, low, bitline, vdd):
+    """Return the held and the low node in V where one side's curve first comes down to a bitline at VDD, or None
+
+    This is the cell's state with the word line and both bitlines at VDD, the highest
+    equilibrium of the held node, interpolated between the two points around it.
+    """
+    start = np.flatnonzero(bitline <= vdd)
+    if not len(start):
+        return None
+    start = start[0]
+    if start == 0:
+        return held[0], low[0]
+    share = (bitline[start - 1] - vdd) / (bitline[start - 1] - bitline[start])
+    return (held[start - 1] + share * (held[start] - held[start - 1]),
+            low[start - 1] + share * (low[start] - low[start - 1]))
+
+
+def held_start(side, first, levels_q, levels_qb, tolerance=START_TOLERANCE):
+    """Return the low node in V at the start of one side's sweep, or the reason it does not hold its data
+
+    first is the held and the low node at the start, and levels_q and levels_qb the levels
+    of Q and of QB at the zeros of their forcing currents, from the bottom up, the
+    equilibria of the cell at the start bias. The trip of the left side, which holds Q
+    high, is the equilibrium next below its start, the second highest zero of Q and the
+    second lowest of QB, and the right side's is the mirror. The start holds its data where
+    the held node lies above the trip and the low node below it, each by more than the
+    tolerance, as the write bench judges it.
+    """
+    if first is None:
+        return None, "never comes down to a bitline at VDD"
+    count = len(levels_q)
+    if count != len(levels_qb):
+        return None, f"has {count} zeros of the forcing current of Q and {len(levels_qb)} of QB"
+    if count % 2 == 0:
+        return None, f"has {count} zeros of the forcing current, an even count, so one lies outside the sweep"
+    if count < 3:
+        return None, "has one equilibrium with the word line and both bitlines at VDD, so it holds no data"
+    trip_high, trip_low = (levels_q[-2], levels_qb[1]) if side == "left" else (levels_qb[-2], levels_q[1])
+    high, low = first
+    if high - trip_high <= tolerance or trip_low - low <= tolerance:
+        return None, (f"did not start with its data held (high node {high * 1e3:.2f} mV, low node {low * 1e3:.2f} mV "
+                      f"against a trip at {trip_high * 1e3:.2f} mV and {trip_low * 1e3:.2f} mV)")
+    return low, None
+
+
+def trip(high, bitline, vdd):
     """Return the write trip in V of one side from its curve of bitline against the held node, or a reason
 
     Start where the curve first comes down to a bitline at VDD, the cell's state before the
@@ -215,9 +304,6 @@ def trip(high, low, bitline, vdd):
     if not len(start):
         return None, "never comes down to a bitline at VDD"
     start = start[0]
-    if high[start] <= HIGH_START * vdd or low[start] >= LOW_START * vdd:
-        return None, (f"did not start in the intended state (high node {high[start] * 1e3:.1f} mV, low node "
-                      f"{low[start] * 1e3:.1f} mV with its bitline at VDD)")
     for index in range(start + 1, len(high)):
         if high[index] <= vdd / 2:
             share = (high[index - 1] - vdd / 2) / (high[index - 1] - high[index])
@@ -234,20 +320,28 @@ def trip(high, low, bitline, vdd):
 
 
 def trips_of(folder, count, vdd):
-    """Return the write trip of every cell in mV, the worse side, from one run folder"""
+    """Return the write trip of every cell in mV, the worse side, with its lift, from one run folder"""
     values = np.full(count, np.inf)
+    lift = np.full(count, -np.inf)
     reasons = {}
-    for side, (high, low, bitline) in (("left", (0, 1, 2)), ("right", (1, 0, 3))):
-        _, columns = read_curves(Path(folder) / f"{side}.txt", 4 * count)
-        for index in range(count):
-            found, reason = trip(columns[:, 4 * index + high], columns[:, 4 * index + low],
-                                 columns[:, 4 * index + bitline], vdd)
+    sides = {"left": (0, 1, 2), "right": (1, 0, 3)}
+    curves = {side: read_curves(Path(folder) / f"{side}.txt", 4 * count)[1] for side in sides}
+    forced = {node: read_curves(Path(folder) / f"force_{node}.txt", count) for node in ("q", "qb")}
+    for index in range(count):
+        levels = [zeros(sweep, currents[:, index]) for sweep, currents in forced.values()]
+        for side, columns in sides.items():
+            high, low, bitline = (curves[side][:, 4 * index + column] for column in columns)
+            lifted, reason = held_start(side, first_state(high, low, bitline, vdd), *levels)
+            if not reason:
+                found, reason = trip(high, bitline, vdd)
             if reason:
                 reasons.setdefault(index, f"{side} side {reason}")
-            else:
-                values[index] = min(values[index], found * 1e3)
+                continue
+            values[index] = min(values[index], found * 1e3)
+            lift[index] = max(lift[index], lifted * 1e3)
     values[list(reasons)] = np.nan
-    return Figures(values, reasons)
+    lift[list(reasons)] = np.nan
+    return Figures(values, reasons, lift)
 
 
 def one_write(cells, corner, temp, vdd, seed, folder, netlists, kit):
@@ -275,20 +369,21 @@ def coarse_plan(count):
     return steps
 
 
-def fine_plan(rises):
-    """Return the fine steps of the drv bench from each cell's last coarse rise, by level
+def fine_plan(brackets):
+    """Return the fine steps of the drv bench inside each cell's bracket, by level
 
-    rises maps each level to the coarse rise in mV of every cell, 0 where a cell has none.
-    A cell with nothing to refine at a step sits at the highest supply, and its curves are
-    not read. The last step repeats the highest coarse supply at the bitlines at VDD, so
-    that the two runs can be checked to hold the same mismatch draws.
+    brackets maps each level to the bracket (below, above) in mV of the last rise of every
+    cell's signed SNM, None where a cell has none. A cell with nothing to refine at a step
+    sits at the highest supply, and its curves are not read. The last step repeats the
+    highest coarse supply at the bitlines at VDD, so that the two runs can be checked to
+    hold the same mismatch draws.
     """
     steps = []
-    count = len(rises[LEVELS[0]])
+    count = len(brackets[LEVELS[0]])
     for level in LEVELS:
-        for offset in range(0, 6 * post.FINE_MV, post.FINE_MV):
-            supplies = [(rise - offset) * 1e-3 if rise > post.LOWEST_MV and rise - offset >= post.LOWEST_MV
-                        else post.HIGHEST_MV * 1e-3 for rise in rises[level]]
+        for offset in range(post.FINE_MV, post.COARSE_MV, post.FINE_MV):
+            supplies = [(bracket[0] + offset) * 1e-3 if bracket else post.HIGHEST_MV * 1e-3
+                        for bracket in brackets[level]]
             steps.append(Step(f"{level}_fine_{offset}", level, supplies, 100))
     steps.append(Step("check", LEVELS[0], [post.HIGHEST_MV * 1e-3] * count, 25))
     return steps
@@ -298,9 +393,7 @@ def drv_deck(cells, steps):
     """Write a retention deck of cells, each on its own supply, bitline and forcing sources
 
     Each cell's forcing sources follow a shared sweep from 0 to 1 scaled by the cell's own
-    supply, so that every cell can sit at its own supply in the same DC sweep. A sense
-    source in each forcing branch gives the current that the drv bench reads at its
-    forcing source, with the opposite sign.
+    supply, so that every cell can sit at its own supply in the same DC sweep.
     """
     names = names_of(cells)
     count = len(names)
@@ -311,8 +404,7 @@ def drv_deck(cells, steps):
                   f"xcell{index} 0 bl{index} bl{index} 0 vdd{index} vdd{index} 0 {name}"]
         for node in ("q", "qb"):
             lines += [f"bforce{node}{index} force{node}{index} 0 v=v(sweep{node})*v(vdd{index})",
-                      f"vsense{node}{index} force{node}{index} sense{node}{index} 0",
-                      f"rforce{node}{index} sense{node}{index} xcell{index}.{node} {FORCE_OFF:g}"]
+                      f"rforce{node}{index} force{node}{index} xcell{index}.{node} {FORCE_OFF:g}"]
     control = [".control"]
     for step in steps:
         if len(step.supplies) != count:
@@ -327,26 +419,17 @@ def drv_deck(cells, steps):
             control += [f"alter rforce{other}{index} resistance = {FORCE_OFF:g}" for index in range(count)]
             control.append(f"dc vsweep{swept} 0 1 {1 / step.points:.6g}")
             vectors = [f"v(xcell{index}.{output})" for index in range(count)]
-            vectors += [f"i(vsense{swept}{index})" for index in range(count)]
             control.append(f"wrdata {name}_{step.tag}.txt " + " ".join(vectors))
     control += ["echo cells = " + str(count), ".endc"]
     return "\n".join(lines + control + [".end"]) + "\n"
 
 
-def bistable(pushed):
-    """Tell whether the forcing current turns from negative to positive along a sweep, as the drv bench does"""
-    after_negative = np.maximum.accumulate(pushed < -CURRENT_THRESHOLD)
-    return bool(np.any((pushed > CURRENT_THRESHOLD) & after_negative))
-
-
 def step_curves(folder, step, count):
-    """Return, for each cell, its forward and backward VTCs of one step, or the reason it has none, and
-    whether the cell is bistable"""
-    curves = {name: read_curves(Path(folder) / f"{name}_{step.tag}.txt", 2 * count) for name in ("forward", "backward")}
+    """Return, for each cell, its forward and backward VTCs of one step, each a VTC or the reason it has none"""
+    curves = {name: read_curves(Path(folder) / f"{name}_{step.tag}.txt", count) for name in ("forward", "backward")}
     found = []
     for index, supply in enumerate(step.supplies):
         pair = []
-        pushed = False
         for name, (sweep, columns) in curves.items():
             forced = sweep * supply
             if abs(forced[-1] - supply) > post.SUPPLY_TOLERANCE:
@@ -356,40 +439,52 @@ def step_curves(folder, step, count):
                 pair.append(snm.vtc(forced, columns[:, index], f"{name} VTC of cell {index} at step {step.tag}"))
             except snm.SnmError as error:
                 pair.append(str(error))
-            pushed = pushed or bistable(-columns[:, count + index])
-        found.append((pair[0], pair[1], pushed))
+        found.append(tuple(pair))
     return found
 
 
 def signed(curves):
     """Return the signed SNM in V of one cell's VTC pair, or raise the reason it has none"""
-    forward, backward, _ = curves
-    for vtc in (forward, backward):
+    for vtc in curves:
         if isinstance(vtc, str):
             raise snm.SnmError(vtc)
-    return snm.lobes(forward, backward).snm
+    return snm.lobes(*curves).snm
 
 
-def coarse_rises(folder, count):
-    """Return the last coarse rise to bistable of every cell in mV by level, 0 where there is none"""
-    rises = {}
+def cell_series(coarse, level, index):
+    """Return one cell's signed series of one level on the coarse grid, in (supply in V, signed SNM in V)"""
+    return [(int(tag.split("_")[1]) * 1e-3, signed(curves[index]))
+            for tag, curves in coarse.items() if tag.startswith(level + "_")]
+
+
+def brackets_of(coarse, count):
+    """Return the bracket in mV of the last rise of every cell's signed SNM by level, None where there is none
+
+    coarse maps each coarse step's tag to its curves. A cell without a bracket gets no fine
+    steps, and retention_of gives the reason.
+    """
+    found = {}
     for level in LEVELS:
-        rise = np.zeros(count, dtype=int)
-        before = np.zeros(count, dtype=bool)
-        for step in (step for step in coarse_plan(count) if step.level == level):
-            now = np.array([state for _, _, state in step_curves(folder, step, count)])
-            mv = int(step.tag.split("_")[1])
-            rise = np.where(now & ~before, mv, rise)
-            before = now
-        rises[level] = [int(value) for value in rise]
-    return rises
+        found[level] = []
+        for index in range(count):
+            try:
+                below, above = post.last_rise(cell_series(coarse, level, index))
+                found[level].append((round(below * 1e3), round(above * 1e3)))
+            except (post.PostError, snm.SnmError):
+                found[level].append(None)
+    return found
+
+
+def coarse_curves(folder, count):
+    """Return the curves of every coarse step of one run by tag"""
+    return {step.tag: step_curves(folder, step, count) for step in coarse_plan(count)}
 
 
 def retention_of(coarse_folder, fine_folder, count):
     """Return the retention voltage of every cell in mV, the worse bitline level, from the two runs"""
-    rises = coarse_rises(coarse_folder, count)
-    coarse = {step.tag: step_curves(coarse_folder, step, count) for step in coarse_plan(count)}
-    fine = {step.tag: (step, step_curves(fine_folder, step, count)) for step in fine_plan(rises)}
+    coarse = coarse_curves(coarse_folder, count)
+    brackets = brackets_of(coarse, count)
+    fine = {step.tag: (step, step_curves(fine_folder, step, count)) for step in fine_plan(brackets)}
 
     # Check that both runs drew the same mismatch, on the signed SNM, which the solver's start point moves by microvolts
     first = coarse[f"{LEVELS[0]}_{post.HIGHEST_MV}"]
@@ -407,22 +502,20 @@ def retention_of(coarse_folder, fine_folder, count):
     if not compared:
         raise BatchError(f"no cell has both VTCs at {post.HIGHEST_MV} mV, so the two runs cannot be compared")
 
-    # Take each cell's crossing, with its fine steps over the coarse ones
+    # Take each cell's crossing, with the fine steps inside its bracket
     values = np.full(count, np.nan)
     reasons = {}
     for index in range(count):
         worst = None
         try:
             for level in LEVELS:
-                series = {int(tag.split("_")[1]): signed(curves[index])
-                          for tag, curves in coarse.items() if tag.startswith(level + "_")}
+                series = dict(cell_series(coarse, level, index))
+                bracket = brackets[level][index]
                 for tag, (step, curves) in fine.items():
-                    supply = step.supplies[index]
-                    if step.level == level and rises[level][index] > post.LOWEST_MV \
-                            and supply <= rises[level][index] * 1e-3 + 1e-9:
-                        series[int(round(supply * 1e3))] = signed(curves[index])
-                supply, _ = post.crossing([(mv * 1e-3, series[mv]) for mv in sorted(series)],
-                                          f"cell {index}, bitlines at {level.upper()}")
+                    supply = round(step.supplies[index] * 1e3)
+                    if step.level == level and bracket and bracket[0] < supply < bracket[1]:
+                        series[supply * 1e-3] = signed(curves[index])
+                supply, _ = post.crossing(sorted(series.items()), f"cell {index}, bitlines at {level.upper()}")
                 worst = supply if worst is None else max(worst, supply)
         except (post.PostError, snm.SnmError) as error:
             reasons[index] = str(error)
@@ -435,7 +528,7 @@ def one_drv(cells, corner, temp, seed, folder, netlists, kit):
     """Run one retention batch, the coarse grid and then each cell's refinement, and return its voltages"""
     names = names_of(cells)
     coarse = run_cells(drv_deck(names, coarse_plan(len(names))), names, corner, temp, seed, folder, netlists, kit)
-    plan = fine_plan(coarse_rises(coarse, len(names)))
+    plan = fine_plan(brackets_of(coarse_curves(coarse, len(names)), len(names)))
     fine = run_cells(drv_deck(names, plan), names, corner, temp, seed, folder, netlists, kit)
     return retention_of(coarse, fine, len(names))
 

@@ -640,6 +640,24 @@ def table(header, rows):
     return lines + [""]
 
 
+def corners_text(corners):
+    """Name the corners of a run in words"""
+    names = [corner.name for corner in corners]
+    if len(names) == 7:
+        return "the seven locked corners"
+    return "the corners " + (", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0])
+
+
+def spread(entries, pair):
+    """Describe the range of one device pair's W and L over the candidates"""
+    parts = []
+    for side, values in (("W", {entry.candidate.sizes[pair][0] for entry in entries}),
+                         ("L", {entry.candidate.sizes[pair][1] for entry in entries})):
+        low, high = min(values), max(values)
+        parts.append(f"{side} {micron(low)} um" if low == high else f"{side} {micron(low)} to {micron(high)} um")
+    return " and ".join(parts)
+
+
 def shown(value, format=".1f"):
     return f"{value:{format}}" if value is not None and math.isfinite(value) else "-"
 
@@ -684,7 +702,7 @@ def write_report(saved, path, command, commit):
 
     lines = ["Joint sizing of crave8t", "=======================", "",
              "This report was written by crave search. It chooses one set of latch sizes for crave8t that meets"
-             " hold_snm, drv, write_margin and area together at the seven locked corners, with the mismatch margin"
+             f" hold_snm, drv, write_margin and area together at {corners_text(corners)}, with the mismatch margin"
              " of design review R8, and shows the trade between the write at fs_hot and the hold at sf_cold.", "",
              (f"The search ran on commit {commit} with ``{command}``." if run_command == command else
               f"The search ran on commit {run_commit} with ``{run_command}``, and this report was written from its"
@@ -729,13 +747,12 @@ def write_report(saved, path, command, commit):
 
     # Describe the candidates and what each step kept
     lines += ["Candidates", "----------", "",
-              f"The grid has {len(entries)} candidates: pull-up W 0.42 um and L 0.25 to 0.40 um in steps of"
-              " 0.025 um, pull-down W 0.42"
-              " to 0.84 um and L 0.15 to 0.50 um, and access W 0.70 to 2.00 um and L 0.30 to 0.50 um. The read"
-              " devices stay at 1.00/0.50. Every candidate's area and nominal figures by corner are in"
-              f" {data.name}, beside this report.", ""]
+              f"The search was given {len(entries)} candidates, the committed cell among them, with "
+              + ", ".join(f"{pair.replace('_', '-')} {spread(entries, pair)}" for pair in NAMES)
+              + f". The read devices stay at {'/'.join(map(micron, READ))}. Every candidate's area and nominal figures"
+              f" by corner are in {data.name}, beside this report.", ""]
     lines += table(["Step", "Candidates"], [
-        ["In the grid", str(len(entries))],
+        ["Given to the search", str(len(entries))],
         ["Drawn by the layout script", str(len(drawn))],
         [f"Drawn within {limits_['area'].value:g} um2", str(len(fits))],
         ["Meet area, hold and write nominally with room", str(len(screened))],
@@ -823,10 +840,17 @@ def write_report(saved, path, command, commit):
         lines.append(f"It {verdict}." + ("" if not math.isfinite(clearance(entry, "monte", limits_)) else
                      f" Its mean lies {clearance(entry, 'monte', limits_):.2f} sigma inside the limit at its worst"
                      " mismatch row and corner, where 4.2 sigma meets the row."))
-        reasons = sorted({value.reason for value in entry.monte.values() if value.failed})
-        if reasons:
-            lines += ["", "The first reasons a sample gave no figure:", ""] + [f"- {reason}" for reason in reasons[:4]]
         lines.append("")
+
+        # List the samples without a figure, each a miss of its row
+        unresolved = [[corner.name, limits_[figure].row, str(value.failed), value.reason or "-"]
+                      for corner in corners for figure in MISMATCH
+                      if (value := entry.monte.get((figure, corner.name))) is not None and value.failed]
+        if unresolved:
+            lines += ["These samples gave no figure, and each counts as a miss of its row.", ""]
+            lines += table(["Corner", "Row", "Samples without a figure", "First reasons"], unresolved)
+        else:
+            lines += ["Every sample gave a figure.", ""]
 
     # Name the choice
     lines += ["Chosen sizes", "------------", ""]

@@ -35,6 +35,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)(.*)$")
 TRAILER = re.compile(r"(\s+\w+=\s*\S+)*\s*")
 ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*warning from checkvalid", re.IGNORECASE)
 LOST = re.compile(r"^\s*No \.measure possible", re.IGNORECASE)
+FALLBACK = re.compile(r"^\s*Note: Transient op started", re.IGNORECASE)
 REPORT = re.compile(r"^\s*(Total (analysis|elapsed) time|Total DRAM available|DRAM currently available"
                     r"|(Maximum|Current) ngspice program size|Shared ngspice pages|Text \(code\) pages"
                     r"|Stack|Library pages)\b[^=]*=")
@@ -150,7 +151,8 @@ def read_deck(deck):
         if not deck.is_file():
             raise SpiceError(f"deck {deck} not found")
         deck = deck.read_text()
-    lines = deck.splitlines()
+    # Put in the project's root for $ROOT, as signoff does
+    lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), deck).splitlines()
     if len(lines) < 2:
         raise SpiceError("deck text holds no more than a title line, pass a Path to read a file")
     if lines[0].lstrip().startswith("."):
@@ -338,6 +340,11 @@ def run(deck, corner="tt", temp=None, params=None, cells=(), expect=(), kit="sky
     lost = [line.strip() for line in log.splitlines() if LOST.match(line)]
     if lost:
         raise SpiceError(f"ngspice dropped measures in {where}: {lost[0]}", where, log)
+
+    # Refuse an operating point from the transient fallback, which can leave a node unsettled
+    if any(FALLBACK.match(line) for line in log.splitlines()):
+        raise SpiceError(f"ngspice found an operating point in {where} only by its transient fallback "
+                         "(\"Transient op started\"), so a node may float or be unsettled", where, log)
     try:
         found = figures(batch)
     except SpiceError as error:

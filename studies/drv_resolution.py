@@ -12,8 +12,8 @@ from crave import post
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/crave8t.sim.drv/spec/drv"
 
-# Sweep 200 points everywhere and refine 45 mV below the first bistable supply
-FINER = {"coarse_points": 200, "fine_points": 200, "fine_count": 10}
+# Sweep 200 points everywhere, with the same 5 mV steps inside the bracket
+FINER = {"coarse_points": 200, "fine_points": 200}
 
 
 def finer_deck(text):

@@ -108,29 +108,35 @@ def main(argv=None):
                 results[label, row, corner] = batch.Figures(
                     bench_samples(row, corner, cell, out / label / row, arguments.workers))
 
-    # Judge each row as the specification does
+    # Judge each row as the specification does, a sample without a figure missing its row
     rows = []
+    unresolved = []
     for row in list(ROWS) + ["read_swing", "leakage"]:
         limit = limit_of[row]
         for corner in CORNERS if row != "leakage" else ("tt",):
             line = [row, corner]
             for label in ("extracted", "permuted"):
-                mean, sigma, value = judged(results[label, row, corner].values, limit.floor)
+                figures = results[label, row, corner]
+                mean, sigma, value = judged(figures.values, limit.floor)
                 met = limit.margin(value) >= 0
-                line += [mean, sigma, value, "met" if met else "unmet"]
+                resolved = int(np.sum(np.isfinite(figures.values)))
+                line += [mean, sigma, value, "met" if met else "unmet", resolved]
+                if figures.reasons:
+                    unresolved.append([row, corner, label, len(figures.reasons),
+                                       "; ".join(list(dict.fromkeys(figures.reasons.values()))[:2])])
             rows.append(line)
-            print(f"{row:13s} {corner:8s} extracted {line[4]:8.2f} ({line[5]}), permuted {line[8]:8.2f} ({line[9]})",
-                  flush=True)
+            print(f"{row:13s} {corner:8s} extracted {line[4]:8.2f} ({line[5]}, {line[6]} figures), "
+                  f"permuted {line[9]:8.2f} ({line[10]}, {line[11]} figures)", flush=True)
     if arguments.report:
-        write_report(rows, order, arguments.report)
+        write_report(rows, unresolved, order, arguments.report)
         print(f"wrote {arguments.report}")
     return 0
 
 
-def write_report(rows, order, path):
+def write_report(rows, unresolved, order, path):
     commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    changed = [row for row in rows if row[5] != row[9]]
+    changed = [row for row in rows if row[5] != row[10]]
     lines = ["Mismatch rows with the instance order permuted", "==============================================", "",
              "Design review R8 asks that every mismatch row still pass when the devices of the extracted netlist"
              " come in another order, because the kit draws each device's mismatch in netlist order and any"
@@ -145,11 +151,23 @@ def write_report(rows, order, path):
              "Results", "-------", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Corner", "     - Extracted order mean / sigma (mV or pA)",
-             "     - Extracted order judged", "     - Permuted order mean / sigma", "     - Permuted order judged"]
+             "     - Extracted order judged", "     - Extracted order figures of 16",
+             "     - Permuted order mean / sigma", "     - Permuted order judged", "     - Permuted order figures of 16"]
     for row in rows:
         lines += [f"   * - {row[0]}", f"     - {row[1]}", f"     - {row[2]:.1f} / {row[3]:.1f}",
-                  f"     - {row[4]:.1f}, {row[5]}", f"     - {row[6]:.1f} / {row[7]:.1f}", f"     - {row[8]:.1f}, {row[9]}"]
-    lines += ["", "Verdict", "-------", ""]
+                  f"     - {row[4]:.1f}, {row[5]}", f"     - {row[6]}", f"     - {row[7]:.1f} / {row[8]:.1f}",
+                  f"     - {row[9]:.1f}, {row[10]}", f"     - {row[11]}"]
+    lines += [""]
+    if unresolved:
+        lines += ["These samples gave no figure, and each counts as a miss of its row.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Row", "     - Corner", "     - Order", "     - Samples without a figure", "     - First reasons"]
+        for row in unresolved:
+            lines += [f"   * - {row[0]}", f"     - {row[1]}", f"     - {row[2]}", f"     - {row[3]}", f"     - {row[4]}"]
+        lines += [""]
+    else:
+        lines += ["Every sample of every row gave a figure in both orders.", ""]
+    lines += ["Verdict", "-------", ""]
     if changed:
         lines.append("These rows change their verdict with the order: " + ", ".join(
             f"{row[0]} at {row[1]}" for row in changed) + ".")

@@ -5,9 +5,10 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
-from crave import post, spice
+from crave import batch, post, spice
 
 PENDING = "signoff/pending"
 NOMINAL = {"tt": 27, "sf": -40}
@@ -75,6 +76,127 @@ def test_crossing_at_exactly_zero_counts_as_not_yet_positive():
     assert post.crossing(points)[0] * 1e3 == pytest.approx(295.0)
 
 
+def test_last_rise_brackets_the_highest_closed_supply():
+    # Open the butterfly two coarse steps below its last rise, as a forcing current did at ss_cold
+    points = coarse(250)
+    points[9] = (0.2, 0.3e-3)
+    assert points[9][0] == pytest.approx(0.2) and points[8][1] < 0
+    assert post.last_rise(points) == pytest.approx((0.24, 0.26))
+
+
+@pytest.mark.parametrize("at_260, bracket", [(0.0, (0.26, 0.28)), (1e-9, (0.24, 0.26))])
+def test_last_rise_counts_zero_as_closed(at_260, bracket):
+    points = coarse(265)
+    points[12] = (0.26, at_260)
+    assert post.last_rise(points) == pytest.approx(bracket)
+
+
+@pytest.mark.parametrize("case, points, says", [
+    ("bistable at the lowest supply", series((20, 0.1), (40, 5.0), (600, 100.0)), "bistable already"),
+    ("monostable at the highest supply", coarse(300)[:-1] + series((600, 0.0)), "monostable still"),
+    ("one supply", series((200, -1.0)), "at least 2"),
+    ("supplies out of order", series((20, -1), (60, -0.5), (40, 1), (600, 90)), "do not rise"),
+])
+def test_last_rise_fails_with_reason(case, points, says):
+    with pytest.raises(post.PostError, match=says):
+        post.last_rise(points, case)
+
+
+# Hand-made butterflies of a symmetric cell whose inverters have a gain k: open above k = 1, closed at or below
+CLOSED_GAIN = 0.8
+
+
+def inverter(supply, gain, points):
+    """Return a piecewise-linear inverter VTC from 0 to the supply"""
+    sweep = np.linspace(0, supply, points + 1)
+    return sweep, np.clip(supply / 2 - gain * (sweep - supply / 2), 0, supply)
+
+
+def spurious_gain(mv):
+    """Return the gain of a cell that rises last between 250 and 255 mV and is open alone at 200 mV"""
+    if mv == 200:
+        return 1.5
+    return CLOSED_GAIN if mv <= 250 else 1.1 + (mv - 255) * 0.02
+
+
+def bench_folder(folder, gain, supplies_mv, points=25):
+    """Write the drv bench's curves of both levels at the given supplies"""
+    for level in post.LEVELS:
+        for mv in supplies_mv:
+            sweep, output = inverter(mv * 1e-3, gain(mv), points)
+            for name in ("forward", "backward"):
+                np.savetxt(folder / f"{name}_{level}_{mv}.txt", np.column_stack([sweep, output]))
+    return folder
+
+
+def test_post_script_refines_inside_the_last_rise(tmp_path, report):
+    folder = bench_folder(tmp_path, spurious_gain, post.COARSE_GRID)
+
+    # Ask the post script for the bracket, as the bench does after its coarse grid
+    for level in post.LEVELS:
+        done = subprocess.run([sys.executable, "-m", "crave.post", "refine", str(folder), "--level", level],
+                              capture_output=True, text=True)
+        report(done.stdout.strip())
+        assert done.returncode == 0
+        raw = (folder / f"refine_{level}.raw").read_text().split("Values:")[1].split()
+        assert [float(value) for value in raw[1:]] == [240.0, 260.0]
+
+    # Refine inside the bracket and check the figure
+    bench_folder(folder, spurious_gain, (245, 250, 255), points=100)
+    code, figures, errors = run_post(folder)
+    report(f"hand-made butterflies, open at 200 mV and from 255 mV: {figures} {errors}")
+    assert code == 0
+    assert 250 < figures["drv_mv"] < 250.1
+    assert figures["drv_rises_vdd"] == figures["drv_rises_vss"] == 2
+
+
+def test_post_script_writes_no_bracket_where_there_is_none(tmp_path, report):
+    bench_folder(tmp_path, lambda mv: CLOSED_GAIN, post.COARSE_GRID)
+    done = subprocess.run([sys.executable, "-m", "crave.post", "refine", str(tmp_path), "--level", "vss"],
+                          capture_output=True, text=True)
+    report(done.stdout.strip())
+    assert done.returncode == 0 and "monostable still" in done.stdout
+    raw = (tmp_path / "refine_vss.raw").read_text().split("Values:")[1].split()
+    assert [float(value) for value in raw[1:]] == [0.0, 0.0]
+
+
+def test_refine_of_a_missing_folder_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "crave.post", "refine", str(tmp_path / "absent"), "--level", "vdd"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "not found" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "crave.post", "refine", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "--level" in done.stderr
+
+
+def batch_folder(folder, steps, gains):
+    """Write the batched retention bench's curves of each step, one column pair a cell, swept from 0 to 1"""
+    for step in steps:
+        columns = []
+        for index, supply in enumerate(step.supplies):
+            sweep, output = inverter(supply, gains[index](round(supply * 1e3)), step.points)
+            columns += [sweep / supply, output]
+        for name in ("forward", "backward"):
+            np.savetxt(folder / f"{name}_{step.tag}.txt", np.column_stack(columns))
+
+
+def test_batch_refines_inside_each_cell_last_rise(tmp_path):
+    # Give cell 0 the spurious opening at 200 mV and cell 1 a plain rise between 110 and 115 mV
+    gains = [spurious_gain, lambda mv: CLOSED_GAIN if mv <= 110 else 1.1 + (mv - 115) * 0.02]
+    coarse_folder, fine_folder = tmp_path / "coarse", tmp_path / "fine"
+    coarse_folder.mkdir()
+    fine_folder.mkdir()
+    batch_folder(coarse_folder, batch.coarse_plan(2), gains)
+    brackets = batch.brackets_of(batch.coarse_curves(coarse_folder, 2), 2)
+    assert brackets == {"vdd": [(240, 260), (100, 120)], "vss": [(240, 260), (100, 120)]}
+
+    # Run the fine plan on the same cells and take the figures
+    plan = batch.fine_plan(brackets)
+    batch_folder(fine_folder, plan, gains)
+    found = batch.retention_of(coarse_folder, fine_folder, 2)
+    assert not found.reasons
+    assert 250 < found.values[0] < 250.1 and 110 < found.values[1] < 110.1
+
+
 @pytest.fixture(scope="module")
 def nominal(built, tmp_path_factory):
     """Run the drv bench on the schematic, nominal, at tt and at sf_cold"""
@@ -102,6 +224,14 @@ def test_bench_brackets_the_crossing(nominal, report):
         report(f"{process} nominal: " + ", ".join(f"{name} {value:.2f}" for name, value in figures.items()) + errors)
         assert code == 0
         assert figures["drv_mv"] == max(figures["drv_bitlines_vdd_mv"], figures["drv_bitlines_vss_mv"])
+
+        # Check that the bench refined inside the last rise of its own coarse grid
+        for level in post.LEVELS:
+            below, above = (round(supply * 1e3) for supply in post.last_rise(post.coarse_series(folder, level)))
+            refined = sorted(int(path.stem.split("_")[-1]) for path in folder.glob(f"forward_{level}_*.txt")
+                             if int(path.stem.split("_")[-1]) not in post.COARSE_GRID)
+            report(f"{process} bitlines at {level.upper()}: bracket {below} to {above} mV, refined at {refined} mV")
+            assert refined == [below + 5, below + 10, below + 15] and above == below + 20
 
     # Expect the slow pfet at -40 C to need the higher supply
     assert run_post(nominal["sf"])[1]["drv_mv"] > run_post(nominal["tt"])[1]["drv_mv"] + 100

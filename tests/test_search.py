@@ -225,3 +225,22 @@ def test_choice_takes_the_smallest_that_meets_the_mismatch_rows(limits):
     smallest = entry(0.40, area=12.5, write=(80.0, 9.0))
     for entries in ([reference, robust, small, smallest], [reference, smallest, small, robust]):
         assert search.choose(entries, reference, limits) == (small, False)
+
+
+def test_report_lists_unresolved_samples_by_corner_and_row(tmp_path, report):
+    corners = [search.sizing.Corner("sf_cold", "sf", -40.0), search.sizing.Corner("fs_hot", "fs", 85.0)]
+    reference, made = entry(0.25), entry(0.40)
+    made.monte["drv", "fs_hot"] = search.statistics([250.0] * 198 + [math.nan] * 2,
+                                                    {198: "no crossing", 199: "not refined"})
+    made.monte["write", "sf_cold"] = search.statistics([120.0] * 199 + [math.nan], {5: "flipped before the sweep"})
+    run = search.Search([reference.candidate, made.candidate], corners, tmp_path, workers=1, say=report)
+    run.entries, run.reference = [reference, made], reference
+    written = search.write_report(run.save(tmp_path / "search.json"), tmp_path / "sizing.rst", "crave search", "c0ffee")
+    text = written[0].read_text()
+
+    # Check the reference's line and the candidate's table
+    report(text[text.index("Monte Carlo\n"):text.index("Chosen sizes")])
+    assert text.count("Every sample gave a figure.") == 1
+    assert "   * - sf_cold\n     - write_margin\n     - 1\n     - flipped before the sweep" in text
+    assert "   * - fs_hot\n     - drv\n     - 2\n     - no crossing; not refined" in text
+    assert "drv, where 2 samples gave no figure" in text

@@ -72,6 +72,15 @@ def test_ngspice_error(report):
     assert "reported an error" in message
 
 
+def test_transient_fallback_is_refused(report):
+    # Leave node c behind a capacitor only, so that every rung but the transient fallback fails
+    text = deck("let half = v(b)", "print half").replace("r2 b 0 1k", "r2 b 0 1k\nc1 b c 1p")
+    message = refusal(text, expect=["half"])
+    report(f"floating node: {message}")
+    assert "only by its transient fallback" in message
+    assert spice.run(deck("let half = v(b)", "print half"), expect=["half"]).figures["half"] == pytest.approx(0.5)
+
+
 def test_unknown_kit(report):
     message = refusal(deck("print v(b)"), kit="nokit")
     report(f"nokit: {message}")

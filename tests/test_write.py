@@ -2,7 +2,6 @@
 
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-import numpy as np
 import pytest
 
 from crave import spice
@@ -11,27 +10,37 @@ from decks import crossing, sed, waveform, with_lines
 VDD = 0.5
 HALF = VDD / 2
 HIGH = 0.9 * VDD
-LOW_OPEN = 0.2 * VDD
 LOW_HOLD = 0.1 * VDD
+TOLERANCE = 0.5e-3
+LIFT = 0.150
+MONOSTABLE_VDD = 0.08
 SWEEP_END = -0.3
 STEP = 1e-3
 NEAR = 10e-3
+FIXED_STEP = 0.5e-9
+FIXED_STOP = 3e-6
 WWL_EDGE = 10.5e-9
 WORKERS = 2
-FIGURES = ["q_left_v", "qb_left_v", "wtm_left_mv", "q_right_v", "qb_right_v", "wtm_right_mv",
-           "wtm_mv", "q_hold_v", "qb_hold_v"]
-TIMED = FIGURES + ["twrite_ns"]
+TRIPS = ["equilibria", "trip_left_q_v", "trip_right_q_v", "trip_left_qb_v", "trip_right_qb_v"]
+FIGURES = TRIPS + ["q_left_v", "qb_left_v", "lift_left_mv", "wtm_left_mv", "q_right_v", "qb_right_v",
+                   "lift_right_mv", "wtm_right_mv", "wtm_mv", "lift_mv", "q_hold_zero_v", "qb_hold_zero_v",
+                   "q_hold_one_v", "qb_hold_one_v"]
+TIMED = FIGURES + ["twrite_zero_ns", "twrite_one_ns", "twrite_ns"]
+
+# Node that rises in each write, its waveform file and the bench's name for its time
+RISING = {"zero": ("xdut.qb", "write_zero.txt", "twrite_zero_ns"), "one": ("xdut.q", "write_one.txt", "twrite_one_ns")}
 
 
-def run_bench(root, deck, cells=None, expect=TIMED):
-    """Run a write deck at tt, 27 C and 0.5 V on the schematic"""
-    return spice.run(deck, corner="tt", temp=27, params={"vdd": VDD},
+def run_bench(root, deck, cells=None, expect=TIMED, vdd=VDD):
+    """Run a write deck at tt and 27 C on the schematic"""
+    return spice.run(deck, corner="tt", temp=27, params={"vdd": vdd},
                      cells=[cells or root / "build/netlist/crave8t.spice"], expect=expect)
 
 
 def states(figures):
     """Format the starting states of a run"""
-    names = ["q_left_v", "qb_left_v", "q_right_v", "qb_right_v", "q_hold_v", "qb_hold_v"]
+    names = ["q_left_v", "qb_left_v", "q_right_v", "qb_right_v", "q_hold_zero_v", "qb_hold_zero_v",
+             "q_hold_one_v", "qb_hold_one_v"]
     return ", ".join(f"{name} {figures[name]:.4g} V" for name in names if name in figures)
 
 
@@ -50,44 +59,74 @@ def nominal(built, deck):
 def test_bench_prints_worse_side(nominal, report):
     figures = nominal.figures
     report(f"write at tt: {states(figures)}")
+    report(f"write at tt: {figures['equilibria']:.0f} equilibria, trips at Q {figures['trip_left_q_v']:.4f} V "
+           f"and QB {figures['trip_left_qb_v']:.4f} V, lift_mv {figures['lift_mv']:.2f}")
     report(f"write at tt: wtm_left_mv {figures['wtm_left_mv']:.2f}, wtm_right_mv {figures['wtm_right_mv']:.2f}, "
-           f"wtm_mv {figures['wtm_mv']:.2f}, twrite_ns {figures['twrite_ns']:.2f}")
+           f"wtm_mv {figures['wtm_mv']:.2f}, twrite_zero_ns {figures['twrite_zero_ns']:.1f}, "
+           f"twrite_one_ns {figures['twrite_one_ns']:.1f}, twrite_ns {figures['twrite_ns']:.1f}")
 
-    # Check the starting states and the pick of the worse side
-    assert figures["q_left_v"] > HIGH and figures["qb_left_v"] < LOW_OPEN
-    assert figures["qb_right_v"] > HIGH and figures["q_right_v"] < LOW_OPEN
-    assert figures["q_hold_v"] > HIGH and figures["qb_hold_v"] < LOW_HOLD
+    # Check the starting states against the trip, and the transients' starts against the rails
+    # The schematic cell is symmetric, so its metastable point has Q equal to QB.
+    assert figures["equilibria"] == 3
+    assert figures["trip_left_q_v"] == figures["trip_right_q_v"]
+    assert figures["trip_left_q_v"] == pytest.approx(figures["trip_left_qb_v"], abs=1e-5)
+    assert 0.2 * VDD < figures["trip_left_q_v"] < 0.8 * VDD
+    assert figures["q_left_v"] > figures["trip_left_q_v"] + TOLERANCE
+    assert figures["qb_left_v"] < figures["trip_left_qb_v"] - TOLERANCE
+    assert figures["qb_right_v"] > figures["trip_right_qb_v"] + TOLERANCE
+    assert figures["q_right_v"] < figures["trip_right_q_v"] - TOLERANCE
+    assert figures["q_hold_zero_v"] > HIGH and figures["qb_hold_zero_v"] < LOW_HOLD
+    assert figures["qb_hold_one_v"] > HIGH and figures["q_hold_one_v"] < LOW_HOLD
+
+    # Check the lifts and the picks of the worse side and the slower write
+    assert figures["lift_left_mv"] == pytest.approx(1e3 * figures["qb_left_v"], rel=1e-6)
+    assert figures["lift_right_mv"] == pytest.approx(1e3 * figures["q_right_v"], rel=1e-6)
+    assert figures["lift_mv"] == max(figures["lift_left_mv"], figures["lift_right_mv"])
     assert figures["wtm_mv"] == min(figures["wtm_left_mv"], figures["wtm_right_mv"])
     assert 0 < figures["wtm_mv"] < HALF * 1e3
-    assert figures["twrite_ns"] > 0
+    assert figures["twrite_ns"] == max(figures["twrite_zero_ns"], figures["twrite_one_ns"])
+    assert figures["twrite_zero_ns"] > 0 and figures["twrite_one_ns"] > 0
 
 
-# Force a node at one starting point only, through 1 mOhm, just past or just inside its window
+# Force a node at one starting point only, through 1 mOhm, once the bench has opened its trip resistors
+OPEN = "({rtripq} > 1e12) && ({rtripqb} > 1e12)"
 FIRST_POINT = f"(v(wwl) > {HALF}) && (v(wbl) > {VDD - STEP / 2}) && (v(wblb) > {VDD - STEP / 2})"
+AT_REST = f"(v(wwl) < {HALF}) && (time <= 0)"
 STARTS = {
-    "left": f"({{qstart}} > 0.5) && {FIRST_POINT}",
-    "right": f"({{qstart}} < 0.5) && {FIRST_POINT}",
-    "hold": f"(v(wwl) < {HALF}) && (time <= 0)",
+    "left": f"({{qstart}} > 0.5) && {OPEN} && {FIRST_POINT}",
+    "right": f"({{qstart}} < 0.5) && {OPEN} && {FIRST_POINT}",
+    "zero": f"({{qstart}} > 0.5) && {AT_REST}",
+    "one": f"({{qstart}} < 0.5) && {AT_REST}",
 }
 REASONS = {
-    "left": "the WBL sweep did not start with Q high and QB low",
-    "right": "the WBLB sweep did not start with QB high and Q low",
-    "hold": "the transient did not start with Q high and QB low",
-}
-WINDOWS = {
-    "left_q_just_past": {("left", "xdut.q"): HIGH - 1e-3},
-    "left_qb_just_past": {("left", "xdut.qb"): LOW_OPEN + 1e-3},
-    "right_qb_just_past": {("right", "xdut.qb"): HIGH - 1e-3},
-    "right_q_just_past": {("right", "xdut.q"): LOW_OPEN + 1e-3},
-    "hold_q_just_past": {("hold", "xdut.q"): HIGH - 1e-3},
-    "hold_qb_just_past": {("hold", "xdut.qb"): LOW_HOLD + 1e-3},
-    "all_just_inside": {("left", "xdut.q"): HIGH + 1e-3, ("left", "xdut.qb"): LOW_OPEN - 1e-3,
-                        ("right", "xdut.qb"): HIGH + 1e-3, ("right", "xdut.q"): LOW_OPEN - 1e-3,
-                        ("hold", "xdut.q"): HIGH + 1e-3, ("hold", "xdut.qb"): LOW_HOLD - 1e-3},
+    "left": "the WBL sweep did not start with Q high held",
+    "right": "the WBLB sweep did not start with QB high held",
+    "zero": "the write of 0 did not start with Q high and QB low",
+    "one": "the write of 1 did not start with QB high and Q low",
 }
 WRONG_STARTS = ["write_wrong_state.sed", "write_ic_only.sed"]
-SWEEP_ENDS = [("left", False), ("left", True), ("right", True)]
+SWEEP_ENDS = [("left", False), ("left", True), ("right", False), ("right", True)]
 SIDES = [("left", "right"), ("right", "left")]
+DIRECTIONS = [("zero", "one"), ("one", "zero")]
+
+
+def windows(trips):
+    """Return forced starts just past and just inside each limit, from the nominal trips"""
+    left_low = trips["trip_left_qb_v"] - TOLERANCE
+    right_low = trips["trip_right_q_v"] - TOLERANCE
+    return {
+        "left_low_just_past": {("left", "xdut.qb"): left_low + 0.1e-3},
+        "right_low_just_past": {("right", "xdut.q"): right_low + 0.1e-3},
+        "left_at_trip": {("left", "xdut.q"): trips["trip_left_q_v"], ("left", "xdut.qb"): trips["trip_left_qb_v"]},
+        "zero_q_just_past": {("zero", "xdut.q"): HIGH - 1e-3},
+        "zero_qb_just_past": {("zero", "xdut.qb"): LOW_HOLD + 1e-3},
+        "one_qb_just_past": {("one", "xdut.qb"): HIGH - 1e-3},
+        "one_q_just_past": {("one", "xdut.q"): LOW_HOLD + 1e-3},
+        "all_just_inside": {("left", "xdut.qb"): left_low - 0.1e-3, ("right", "xdut.q"): right_low - 0.1e-3,
+                            ("zero", "xdut.q"): HIGH + 1e-3, ("zero", "xdut.qb"): LOW_HOLD - 1e-3,
+                            ("one", "xdut.qb"): HIGH + 1e-3, ("one", "xdut.q"): LOW_HOLD - 1e-3},
+        "lifted": {("left", "xdut.qb"): LIFT, ("right", "xdut.q"): LIFT},
+    }
 
 
 def forced(text, nodes):
@@ -107,10 +146,10 @@ def offset(text, side, trip, past):
 
 
 def transient_deck(left_trip, right_trip):
-    """Write a deck of five cells that WWL opens at 10 ns
+    """Write a deck of six cells that WWL opens at 10 ns
 
-    Four cells hold one bitline 10 mV past or short of the bench's DC trip, and the fifth
-    writes at WBL = 0 V like the bench.
+    Four cells hold one bitline 10 mV past or short of the bench's DC trip, and the other
+    two write 0 at WBL = 0 V and 1 at WBLB = 0 V like the bench.
     """
     cells = {
         "left_past": ("WBL_LEFT_PAST", "VDD", left_trip - NEAR, 1),
@@ -118,6 +157,7 @@ def transient_deck(left_trip, right_trip):
         "right_past": ("VDD", "WBLB_RIGHT_PAST", right_trip - NEAR, 0),
         "right_short": ("VDD", "WBLB_RIGHT_SHORT", right_trip + NEAR, 0),
         "zero": ("0", "VDD", None, 1),
+        "one": ("VDD", "0", None, 0),
     }
     lines = ["* crave8t write trip and write time by transient", f"vsupply VDD 0 {VDD}",
              f"vwwl WWL 0 pwl(0 0 10n 0 11n {VDD})", "vrwl RWL 0 0", f"vrbl RBL 0 {VDD}", "vground VSS 0 0"]
@@ -126,10 +166,11 @@ def transient_deck(left_trip, right_trip):
         if level is not None:
             lines.append(f"v{name} {wblb if wbl == 'VDD' else wbl} 0 {level:.6f}")
         lines.append(f".ic v(x{name}.q)={q * VDD} v(x{name}.qb)={(1 - q) * VDD}")
-    nodes = " ".join(f"v(x{name}.q) v(x{name}.qb)" for name in cells if name != "zero")
+    nodes = " ".join(f"v(x{name}.q) v(x{name}.qb)" for name in cells if name not in ("zero", "one"))
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "* Write at 0 V on fixed 0.1 ns steps",
-              "tran 0.1n 400n 0 0.1n", "wrdata zero.txt v(wwl) v(xzero.q) v(xzero.qb)",
+              f"* Write 0 and 1 on fixed {FIXED_STEP * 1e9:g} ns steps",
+              f"tran {FIXED_STEP:g} {FIXED_STOP:g} 0 {FIXED_STEP:g}",
+              "wrdata fixed.txt v(wwl) v(xzero.q) v(xzero.qb) v(xone.q) v(xone.qb)",
               "* Hold the bitlines near the trip for 100 us, thirty times the flip at tt",
               "tran 10n 100u", f"wrdata near.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -142,26 +183,28 @@ def cases(built, deck, nominal, tmp_path_factory, pytestconfig):
     folder = tmp_path_factory.mktemp("write")
     cell = built / "build/netlist/crave8t.spice"
     jobs = {}
-    for case in WRONG_STARTS:
+    for case in WRONG_STARTS + ["write_floating_node.sed"]:
         edited = sed(built, case, deck)
         assert edited != text, f"{case} changed nothing in the bench"
-        jobs[case] = (edited, cell, TIMED)
-    for case, nodes in WINDOWS.items():
-        jobs[case] = (forced(text, nodes), cell, TIMED)
+        jobs[case] = (edited, cell, TIMED, VDD)
+    for case, nodes in windows(nominal.figures).items():
+        jobs[case] = (forced(text, nodes), cell, TIMED, VDD)
+    jobs["monostable"] = (text, cell, TIMED, MONOSTABLE_VDD)
     for side, past in SWEEP_ENDS:
         trip = nominal.figures[f"wtm_{side}_mv"] * 1e-3
-        jobs[f"{side}_end_{'past' if past else 'inside'}"] = (offset(text, side, trip, past), cell, FIGURES)
-    for weak, _ in SIDES:
-        narrowed = folder / f"weak_{weak}.spice"
-        narrowed.write_text(sed(built, f"write_weak_{weak}.sed", cell))
-        jobs[f"weak_{weak}"] = (text, narrowed, TIMED)
+        jobs[f"{side}_end_{'past' if past else 'inside'}"] = (offset(text, side, trip, past), cell, FIGURES, VDD)
+    for case in [f"write_weak_{side}.sed" for side, _ in SIDES] + [f"write_slow_{way}.sed" for way, _ in DIRECTIONS] \
+            + ["write_strong_access.sed"]:
+        edited = folder / case.replace(".sed", ".spice")
+        edited.write_text(sed(built, case, cell))
+        jobs[case] = (text, edited, TIMED, VDD)
     trips = [nominal.figures[f"wtm_{side}_mv"] * 1e-3 for side in ("left", "right")]
-    jobs["transient"] = (transient_deck(*trips), cell, ())
+    jobs["transient"] = (transient_deck(*trips), cell, (), VDD)
 
     def one(job):
-        edited, netlist, expect = job
+        edited, netlist, expect, vdd = job
         try:
-            return run_bench(built, edited, cells=netlist, expect=expect)
+            return run_bench(built, edited, cells=netlist, expect=expect, vdd=vdd)
         except spice.SpiceError as error:
             return error
 
@@ -195,6 +238,7 @@ def accepted(cases, case):
 
 @pytest.mark.parametrize("case", WRONG_STARTS)
 def test_wrong_start_is_refused(cases, report, case):
+    # Refuse a cell already written, and one that the operating point leaves at the metastable point
     error = refusal(cases, case)
     printed = spice.figures(error.log)
     report(f"{case}: {states(printed)}, refused with: {error}")
@@ -202,19 +246,58 @@ def test_wrong_start_is_refused(cases, report, case):
     assert not [name for name in printed if name.startswith("wtm")]
 
 
-@pytest.mark.parametrize("case", WINDOWS)
-def test_state_window(cases, report, case):
-    if case == "all_just_inside":
-        result = accepted(cases, case)
-        report(f"{case}: accepted, {states(result.figures)}")
-        for (start, node), value in WINDOWS[case].items():
-            name = f"{node.split('.')[1]}_{start}_v"
-            assert result.figures[name] == pytest.approx(value, abs=1e-4)
-        return
+def test_start_at_the_trip_is_refused(cases, nominal, report):
+    error = refusal(cases, "left_at_trip")
+    printed = spice.figures(error.log)
+    report(f"left start forced to the trip: {states(printed)}, refused with: {error}")
+    assert printed["q_left_v"] == pytest.approx(nominal.figures["trip_left_q_v"], abs=1e-6)
+    assert f"write state check failed because {REASONS['left']}" in error.log
+
+
+@pytest.mark.parametrize("case", ["left_low_just_past", "right_low_just_past", "zero_q_just_past",
+                                  "zero_qb_just_past", "one_qb_just_past", "one_q_just_past"])
+def test_start_just_past_its_limit_is_refused(cases, report, case):
     error = refusal(cases, case)
     report(f"{case}: refused, {states(spice.figures(error.log))}")
-    (start, _), = WINDOWS[case]
-    assert f"write state check failed because {REASONS[start]}" in error.log
+    assert f"write state check failed because {REASONS[case.split('_')[0]]}" in error.log
+
+
+def test_starts_just_inside_their_limits_are_accepted(cases, nominal, report):
+    result = accepted(cases, "all_just_inside")
+    report(f"all_just_inside: accepted, {states(result.figures)}")
+    names = {"left": "{}_left_v", "right": "{}_right_v", "zero": "{}_hold_zero_v", "one": "{}_hold_one_v"}
+    for (start, node), value in windows(nominal.figures)["all_just_inside"].items():
+        assert result.figures[names[start].format(node.split(".")[1])] == pytest.approx(value, abs=1e-6)
+
+
+def test_lifted_low_node_that_holds_is_accepted(cases, report):
+    # Force each low node to 150 mV, and let strong access devices lift it by about 105 mV on their own
+    forced_lift = accepted(cases, "lifted").figures
+    natural = accepted(cases, "write_strong_access.sed").figures
+    report(f"forced to {LIFT * 1e3:.0f} mV: {states(forced_lift)}, lift_mv {forced_lift['lift_mv']:.2f}")
+    report(f"access 8.0/0.15 and pull-downs 0.42/2.0: {states(natural)}, trip at QB "
+           f"{natural['trip_left_qb_v']:.4f} V, lift_mv {natural['lift_mv']:.2f}")
+    assert forced_lift["lift_left_mv"] == pytest.approx(LIFT * 1e3, abs=1e-3)
+    assert forced_lift["lift_right_mv"] == pytest.approx(LIFT * 1e3, abs=1e-3)
+    assert forced_lift["lift_mv"] == pytest.approx(LIFT * 1e3, abs=1e-3)
+    assert natural["lift_mv"] > 0.2 * VDD * 1e3
+
+
+def test_monostable_cell_is_refused(cases, report):
+    error = refusal(cases, "monostable")
+    report(f"at {MONOSTABLE_VDD} V: refused with: {error}")
+    assert "the cell has one equilibrium with WWL and both bitlines at VDD so it holds no data" in error.log
+    assert spice.figures(error.log)["equilibria"] == 1
+
+
+def test_operating_point_needs_no_transient_fallback(cases, report):
+    # Tie a node to Q through a capacitor only, so that only ngspice's transient fallback finds an operating point
+    error = refusal(cases, "write_floating_node.sed")
+    report(f"floating node: refused with: {error}")
+    assert "Transient op started" not in error.log
+    assert "The operating point could not be simulated successfully" in error.log
+    assert ("write trip sweep of Q stopped short of VDD + 10 mV because ngspice found no operating point without "
+            "its transient fallback") in error.log
 
 
 @pytest.mark.parametrize("side, past", SWEEP_ENDS)
@@ -228,20 +311,25 @@ def test_sweep_end(cases, report, side, past):
         assert "wtm_mv" not in spice.figures(error.log)
         return
 
-    # Expect a negative margin and no write at 0 V, with the run kept
+    # Expect a negative margin and no write at 0 V in that direction, with the run kept
     result = accepted(cases, case)
     figures = result.figures
+    way, other = ("zero", "one") if side == "left" else ("one", "zero")
+    node = {"zero": "QB", "one": "Q"}[way]
     report(f"{side} trip 5 mV inside {SWEEP_END} V: wtm_{side}_mv {figures[f'wtm_{side}_mv']:.2f}, "
-           f"wtm_mv {figures['wtm_mv']:.2f}, twrite_ns printed: {'twrite_ns' in figures}")
+           f"wtm_mv {figures['wtm_mv']:.2f}, printed: "
+           + ", ".join(name for name in ("twrite_zero_ns", "twrite_one_ns", "twrite_ns") if name in figures))
     assert figures[f"wtm_{side}_mv"] == pytest.approx((SWEEP_END + 5e-3) * 1e3, abs=2 * STEP * 1e3)
     assert figures["wtm_mv"] == figures[f"wtm_{side}_mv"]
-    assert "twrite_ns" not in figures
-    assert "twrite_ns not measured because Q and QB did not cross" in result.log
+    assert f"twrite_{way}_ns" not in figures and "twrite_ns" not in figures
+    assert f"twrite_{other}_ns" in figures
+    assert f"twrite_{way}_ns not measured because {node} did not rise to 90% of VDD within 20 ms" in result.log
+    assert f"twrite_ns not measured because the write of {'0' if way == 'zero' else '1'} gave no time" in result.log
 
 
 @pytest.mark.parametrize("weak, strong", SIDES)
 def test_worse_side_in_both_orders(cases, nominal, report, weak, strong):
-    figures = accepted(cases, f"weak_{weak}").figures
+    figures = accepted(cases, f"write_weak_{weak}.sed").figures
     report(f"{weak} access 1.0 um: wtm_left_mv {figures['wtm_left_mv']:.2f}, "
            f"wtm_right_mv {figures['wtm_right_mv']:.2f}, wtm_mv {figures['wtm_mv']:.2f}")
 
@@ -251,6 +339,19 @@ def test_worse_side_in_both_orders(cases, nominal, report, weak, strong):
     assert drop[weak] > 5 and drop[weak] > 2 * drop[strong]
     assert figures[f"wtm_{weak}_mv"] < figures[f"wtm_{strong}_mv"] - 5
     assert figures["wtm_mv"] == figures[f"wtm_{weak}_mv"]
+
+
+@pytest.mark.parametrize("slow, fast", DIRECTIONS)
+def test_slower_write_in_both_orders(cases, nominal, report, slow, fast):
+    figures = accepted(cases, f"write_slow_{slow}.sed").figures
+    report(f"pull-up of the rising node in a write of {'0' if slow == 'zero' else '1'} 1.0 um long: "
+           f"twrite_zero_ns {figures['twrite_zero_ns']:.1f}, twrite_one_ns {figures['twrite_one_ns']:.1f}, "
+           f"twrite_ns {figures['twrite_ns']:.1f}")
+
+    # Expect the lengthened pull-up to slow its own direction by far the most
+    assert figures[f"twrite_{slow}_ns"] > 3 * nominal.figures[f"twrite_{slow}_ns"]
+    assert figures[f"twrite_{slow}_ns"] > 3 * figures[f"twrite_{fast}_ns"]
+    assert figures["twrite_ns"] == figures[f"twrite_{slow}_ns"]
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -276,23 +377,26 @@ def test_trip_by_transient(cases, nominal, report, side):
     assert node.min() > HALF and node[-1] > HIGH
 
 
-def test_write_time_by_second_reading(cases, nominal, report):
-    bench_ns = nominal.figures["twrite_ns"]
+@pytest.mark.parametrize("way", ["zero", "one"])
+def test_write_time_by_second_reading(cases, nominal, report, way):
+    node, name, figure = RISING[way]
+    bench_ns = nominal.figures[figure]
 
     # Read the bench's own waveform again
-    own = waveform(nominal.folder / "write.txt")
+    own = waveform(nominal.folder / name)
     edge = crossing(own["time"], own["v(wwl)"], HALF, falling=False)
-    cross = crossing(own["time"], own["v(xdut.q)"] - own["v(xdut.qb)"], 0, falling=True)
+    rise = crossing(own["time"], own[f"v({node})"], HIGH, falling=False)
     assert edge == pytest.approx(WWL_EDGE, rel=1e-3)
-    own_ns = (cross - edge) * 1e9
+    assert rise is not None, f"{node} does not reach 90% of VDD in {name}"
+    own_ns = (rise - edge) * 1e9
 
-    # Simulate again on fixed 0.1 ns steps
-    fixed = waveform(accepted(cases, "transient").folder / "zero.txt")
+    # Simulate again on fixed steps
+    fixed = waveform(accepted(cases, "transient").folder / "fixed.txt")
     edge = crossing(fixed["time"], fixed["v(wwl)"], HALF, falling=False)
-    cross = crossing(fixed["time"], fixed["v(xzero.q)"] - fixed["v(xzero.qb)"], 0, falling=True)
-    assert cross is not None, "the cell did not write within 400 ns on fixed steps"
-    fixed_ns = (cross - edge) * 1e9
-    report(f"twrite at tt: bench {bench_ns:.3f} ns, its waveform {own_ns:.3f} ns, "
-           f"fixed 0.1 ns steps {fixed_ns:.3f} ns")
+    rise = crossing(fixed["time"], fixed[f"v(x{way}.{node.split('.')[1]})"], HIGH, falling=False)
+    assert rise is not None, f"the write of {way} did not reach 90% of VDD within {FIXED_STOP * 1e6:g} us on fixed steps"
+    fixed_ns = (rise - edge) * 1e9
+    report(f"{figure} at tt: bench {bench_ns:.3f} ns, its waveform {own_ns:.3f} ns, "
+           f"fixed {FIXED_STEP * 1e9:g} ns steps {fixed_ns:.3f} ns")
     assert bench_ns == pytest.approx(own_ns, rel=1e-3)
     assert bench_ns == pytest.approx(fixed_ns, rel=0.02)

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {crave8t data-retention voltage} -120 -520 0 0 0.6 0.6 {}
-T {The hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, then at 5 mV steps below the last supply that turns bistable,
+T {The hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, then at 5 mV steps inside the last rise of the signed SNM through zero,
 with the write bitlines first at VDD and then at VSS. Q and then QB are forced through resistors that switch between 100 Ohm and 1e18 Ohm.} -120 -460 0 0 0.3 0.3 {}
 C {xschem/crave8t.sym} 200 0 0 0 {name=xdut}
 N 120 -40 80 -40 {lab=WWL}
@@ -68,19 +68,16 @@ vforceqb forceqb 0 0
 rforceqb forceqb xdut.qb \{rqb\}
 
 .control
-* Lay out the coarse grid and the refinement below the last rise to bistable
+* Lay out the coarse grid and the refinement inside the last rise of the signed SNM
 let lowest = 0.02
 let coarse = 0.02
 let fine = 0.005
 let coarse_count = 30
-let fine_count = 6
+let fine_count = 3
 let coarse_points = 25
 let fine_points = 100
-let threshold = 1e-18
 
 * Declare the loop vectors before the first analysis, so that every plot sees them
-let rise = -1
-let before = 0
 let step = 0
 let run = 1
 let supply = 0
@@ -88,29 +85,32 @@ let points = 0
 let millivolts = 0
 let sweep_step = 0
 let bitline = 0
-let bistable = 0
-let rise_mv = 0
+let below = 0
 
 * Hold the write bitlines at VDD, then at VSS
 let low = 0
 foreach level vdd vss
-  let rise = -1
-  let before = 0
   let step = 0
   while step < coarse_count + fine_count
 
-    * Take the coarse supplies, then 5 mV steps from the last rise down by 25 mV
+    * Ask the post script for the last rise of the signed SNM once the coarse grid is written
+    * Read it back as a raw file, because ngspice has no other way to take a number from a script
+    if step eq coarse_count
+      shell PYTHONPATH=$ROOT python3 -m crave.post refine . --level $level
+      load refine_\{$level\}.raw
+      let below = below_mv
+      echo drv_bracket_\{$level\}_mv = $&below
+    end
+
+    * Take the coarse supplies, then 5 mV steps inside the bracket
     let run = 1
     if step < coarse_count
       let supply = lowest + coarse * step
       let points = coarse_points
     else
-      let supply = lowest + coarse * rise - fine * (step - coarse_count)
+      let supply = below / 1000 + fine * (step - coarse_count + 1)
       let points = fine_points
-      if rise < 1
-        let run = 0
-      end
-      if supply < lowest - 1e-6
+      if below < 1
         let run = 0
       end
     end
@@ -124,39 +124,18 @@ foreach level vdd vss
       alter vwbl dc = $&bitline
       alter vwblb dc = $&bitline
 
-      * Sweep Q, then QB, and look for a metastable point in the forcing current
+      * Sweep Q, then QB
       alter rforceq resistance = 100
       alter rforceqb resistance = 1e18
       dc vforceq 0 $&supply $&sweep_step
       wrdata forward_\{$level\}_\{$&millivolts\}.txt v(xdut.qb)
-      let pushed = i(vforceq)
-      let bistable = vecmax((pushed gt threshold) * (avg(pushed lt -threshold) gt 0))
       alter rforceq resistance = 1e18
       alter rforceqb resistance = 100
       dc vforceqb 0 $&supply $&sweep_step
       wrdata backward_\{$level\}_\{$&millivolts\}.txt v(xdut.q)
-      let pushed = i(vforceqb)
-      let bistable = bistable + vecmax((pushed gt threshold) * (avg(pushed lt -threshold) gt 0))
-
-      * Keep the last coarse supply that turns bistable, where the retention voltage lies
-      if step < coarse_count
-        if bistable gt 0
-          if before eq 0
-            let rise = step
-          end
-          let before = 1
-        else
-          let before = 0
-        end
-      end
     end
     let step = step + 1
   end
-  let rise_mv = 0
-  if rise gt 0
-    let rise_mv = floor((lowest + coarse * rise) * 1000 + 0.5)
-  end
-  echo drv_coarse_rise_\{$level\}_mv = $&rise_mv
   let low = 1
 end
 .endc

@@ -128,7 +128,13 @@ At the sf corners a low write bitline raises the DRV by 16 to 22 mV in the mean,
 Grid of the bench
 -----------------
 
-The bench sweeps 25 points per butterfly on the coarse grid and 100 on the 5 mV refinement. ``python3 studies/drv_resolution.py`` reran the 16 extracted samples of four corners on 200 points everywhere with a refinement 45 mV deep, each after ``signoff sim signoff/crave8t.toml drv --corner CORNER --samples 16`` on the benches of commit 243d73c.
+The bench sweeps the hold butterfly at every coarse supply from 20 mV to 600 mV in 20 mV steps, 25 points per curve. It then runs the post script with ``python3 -m crave.post refine``, which takes the signed SNM of every coarse supply from the written curves and writes back the bracket of its last rise through zero. The bracket runs from the highest coarse supply at which the signed SNM is at or below zero to the next coarse supply. The bench reads the bracket with ngspice's load command and sweeps the three supplies 5 mV apart inside it, 100 points per curve. The post script then takes the crossing from the same files, so the bench and the post script always agree on the bracket. crave's batched retention bench refines the same way, with each cell inside its own bracket.
+
+Earlier the bench refined below the last coarse supply at which the current of the forcing source turned bistable. At the cold corners that current is a few femtoamperes, near ngspice's abstol of 1e-15 A, and it turned bistable one or two coarse steps below the rise of the signed SNM. The refinement then lay below the crossing, and the post script had no 5 mV bracket. The batched deck of the permuted rerun on commit cba49a8 lost all 16 samples at ss_cold this way. With the bracket from the signed SNM, ``signoff sim signoff/crave8t.toml drv --corner ss_cold --samples 16`` gave a figure for all 16 extracted samples.
+
+The coarse curves have 25 points and the refined ones 100. Near zero the two resolutions can differ in sign. At sf_cold, nominal, with the bitlines at VSS, the signed SNM at 240 mV is +0.013 mV on 25 points and -0.002 mV on 100 points, and at 260 mV it is 8.78 mV against 8.14 mV. Because the bracket and the crossing come from the same coarse files, such a difference moves the figure by at most one 5 mV step and never leaves a sample without a bracket.
+
+The bench once swept 25 points per butterfly on the coarse grid and 100 on a refinement below the forcing current's rise. ``python3 studies/drv_resolution.py`` reran the 16 extracted samples of four corners on 200 points everywhere with a refinement 45 mV deep, each after ``signoff sim signoff/crave8t.toml drv --corner CORNER --samples 16`` on the benches of commit 243d73c.
 
 .. list-table::
    :header-rows: 1

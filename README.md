@@ -120,7 +120,7 @@ crave refuses a candidate with a size that is not a number, is under the kit's m
 
 A batched deck that ngspice or one of crave's checks refuses gives no figure for any of its cells, and each counts as a failed sample with the reason, so that a long search goes on and the row of that candidate fails.
 
-The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines below its own coarse rise as the drv bench does. It runs the coarse grid and the refinement as two ngspice runs with the same seed, and fails the deck where a cell's signed SNM at 600 mV differs between them by more than 5 mV, which would mean that the two runs drew different mismatch. The same draw gives signed SNMs up to 2.5 mV apart in the two runs, and two different draws of a 20-cell deck move nearly every cell by more. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
+The batched benches put 20 cells in one deck, each on sources of its own. The batched retention deck scales each cell's forcing sources by its own supply, so that each cell refines inside the bracket of its own signed SNM's last rise as the drv bench does. It runs the coarse grid and the refinement as two ngspice runs with the same seed, and fails the deck where a cell's signed SNM at 600 mV differs between them by more than 5 mV, which would mean that the two runs drew different mismatch. The same draw gives signed SNMs up to 2.5 mV apart in the two runs, and two different draws of a 20-cell deck move nearly every cell by more. The batched write deck cannot share one WBL sweep, because where the first cell flips, ngspice loses convergence and its recovery flips the other cells with it. It sweeps Q instead, and a source of gain 100 sets each cell's WBL to the level that holds its Q there. The trip is the turning point of that curve, or the bitline level at which Q passes VDD/2 if the curve has no turn above it. Before the write sweeps it forces Q and then QB of every cell through 100 Ohm, as the write bench does, and judges each start against the cell's own trip in the same way. tests/test_batch.py holds each batch within 1 mV of its bench at tt and fs_hot, and holds the first cell of a deck with seed 2 within 1 mV of the bench run with seed 2.
 
 ## Yield
 
@@ -145,12 +145,12 @@ It prints the fit, the 1% and 0.1% quantiles of the tail model and of a plain no
 | leak | xschem/tb_leak.sch, netlisted to build/benches/leak.spice | leak_pa, the larger standby current of one cell over its two data states, in pA |
 | hold | xschem/tb_hold.sch, netlisted to build/benches/hold.spice | snm_mv, snm_high_mv and snm_low_mv, the hold SNM and its two lobes, each the worse of the two write-bitline levels, in mV |
 | drv | xschem/tb_drv.sch, netlisted to build/benches/drv.spice | drv_mv, the data-retention voltage, the worse of drv_bitlines_vdd_mv and drv_bitlines_vss_mv, in mV |
-| write | xschem/tb_write.sch, netlisted to build/benches/write.spice | wtm_mv, the write trip margin of the worse side, with wtm_left_mv and wtm_right_mv, in mV, and twrite_ns, the write time at WBL = 0 V, in ns |
+| write | xschem/tb_write.sch, netlisted to build/benches/write.spice | wtm_mv, the write trip margin of the worse side, with wtm_left_mv and wtm_right_mv, in mV, lift_mv, the larger rise of the low node at the start of the two sweeps, in mV, and twrite_ns, the slower of a write of 0 and a write of 1, in ns |
 | read | xschem/tb_read.sch, written by xschem/tb_read.py and netlisted to build/benches/read.spice | swing_mv, V(RBLB) minus V(RBLA) 200 ns after RWL, with droop_a_mv and droop_b_mv, the fall of each column's RBL from VDD, in mV |
 
 The leak bench sets its two cells with .nodeset and refuses a run whose cells did not settle in opposite full-rail states, because .ic does not act in an operating point. The hold bench keeps the latch closed and forces Q, then QB, through resistors that switch between 1 mOhm and 1e18 Ohm, once with WBL and WBLB at VDD and once at VSS. Its post script, `python3 -m crave.post hold`, reads the four curves from the run folder and prints the figures. It fails with the reason when a curve is missing, empty, garbled or not monotonic.
 
-The drv bench repeats the hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, at each write-bitline level. It forces the nodes through 100 Ohm rather than 1 mOhm, because at 1 mOhm the forcing current cannot resolve the femtoampere currents of the sf_cold corner. While it sweeps, it looks in the forcing current for a metastable point, where the current the cell pushes into the node turns from negative to positive. Below the last coarse supply at which the cell turns bistable, it sweeps again in 5 mV steps down by 25 mV. Its post script, `python3 -m crave.post drv`, takes the signed SNM of the smaller lobe at every supply and prints the supply above which it stays positive, interpolated between the two supplies that bracket it. A cell may turn bistable more than once, as one schematic sample at sf_cold does at 235 mV and again at 250 mV, and it loses its data in between, so the last rise is the retention voltage. The post script prints how often each level rose as drv_rises_vdd and drv_rises_vss.
+The drv bench repeats the hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, at each write-bitline level. It forces the nodes through 100 Ohm rather than 1 mOhm, because at 1 mOhm the forcing current cannot resolve the femtoampere currents of the sf_cold corner. After the coarse grid of each level it runs `python3 -m crave.post refine`, which takes the signed SNM at every coarse supply and writes back the bracket of its last rise through zero, from the highest coarse supply at which the signed SNM is at or below zero to the next. The bench reads the bracket with ngspice's load command and sweeps again in 5 mV steps inside it. The forcing current at the cold corners is a few femtoamperes, too close to ngspice's abstol to say where the cell turns bistable, so the bench no longer refines where that current turns. Its post script, `python3 -m crave.post drv`, takes the signed SNM of the smaller lobe at every supply and prints the supply above which it stays positive, interpolated between the two supplies that bracket it. A cell may turn bistable more than once, as one schematic sample at sf_cold does at 235 mV and again at 250 mV, and it loses its data in between, so the last rise is the retention voltage. The post script prints how often each level rose as drv_rises_vdd and drv_rises_vss.
 
 The post script refuses a run, with the reason, in these cases.
 
@@ -161,9 +161,9 @@ The post script refuses a run, with the reason, in these cases.
 | the last rise lies between two supplies more than 5 mV apart | the crossing was not refined |
 | a coarse supply, a curve or the run folder is missing, or a curve is garbled or stops short of its supply | the file and what is wrong with it |
 
-The coarse sweeps take 25 points and the refined ones 100, so that a run takes a few seconds. At 16 samples each of tt, ff_hot, fs_hot and sf_cold on the extracted cell, this grid gave drv_mv within 0.34 mV of a grid of 200 points everywhere with 45 mV of refinement in 63 of the 64 samples, and 1.73 mV lower in the last (doc/reports/drv.rst).
+The coarse sweeps take 25 points and the refined ones 100, so that a run takes a few seconds. At 16 samples each of tt, ff_hot, fs_hot and sf_cold on the extracted cell, the earlier bench, which refined below the forcing current's rise, gave drv_mv within 0.34 mV of a grid of 200 points everywhere with 45 mV of refinement in 63 of the 64 samples, and 1.73 mV lower in the last (doc/reports/drv.rst).
 
-The write bench holds WWL at VDD and sets the cell with .nodeset, because .ic does not act in a DC sweep. It sweeps WBL from VDD down to -0.3 V with Q high, then restarts the same cell with QB high and sweeps WBLB. Each trip is the bitline voltage at which the high node falls through VDD/2, and wtm_mv is the lower of the two, so a cell that flips only below 0 V prints a negative margin. The bench refuses a run whose sweep did not start in the intended state, or whose cell did not flip by -0.3 V. It allows the low node up to 20% of VDD at the start, because the open access device lifts it to about 58 mV at fs_hot. A transient then writes Q low at WBL = 0 V, and twrite_ns is the time from WWL crossing VDD/2 to Q and QB crossing each other. A cell that does not write within 2 ms prints no twrite_ns and keeps its run.
+The write bench holds WWL at VDD and sets the cell with .nodeset, because .ic does not act in a DC sweep. It sweeps WBL from VDD down to -0.3 V with Q high, then restarts the same cell with QB high and sweeps WBLB. Each trip is the bitline voltage at which the high node falls through VDD/2, and wtm_mv is the lower of the two, so a cell that flips only below 0 V prints a negative margin. The bench refuses a run whose sweep did not start with its data held, or whose cell did not flip by -0.3 V. It judges the start against the cell's own trip rather than a share of VDD, because a strong access device lifts the low node by 100 to 150 mV without losing the data. Before the write sweeps it forces Q and then QB through 100 Ohm with WWL and both bitlines at VDD, and the zeros of the forcing current are the cell's equilibria there. The start holds its data where the high node lies above the next equilibrium and the low node below it, each by more than 0.5 mV, and the bench prints the low node's lift as lift_mv. The bench turns off ngspice's transient fallback of the operating point with `optran 1 1 1 0 10u 0`, and a sweep that cannot reach its end without it fails with that reason. Two transients then write Q low at WBL = 0 V and Q high at WBLB = 0 V. Each write time runs from WWL crossing VDD/2 until the rising node is within 10% of VDD, and twrite_ns is the slower of twrite_zero_ns and twrite_one_ns. A direction that does not get there within 20 ms prints no time and keeps its run. doc/reports/write.rst gives the criterion and the figures.
 
 The read bench holds two columns of 16 cells. In column A the selected cell holds 1 and the other 15 hold 0, and in column B the selected cell holds 0 and the other 15 hold 1, so that RBLB carries the leakage of 15 read buffers whose gates are high. Each RBL carries the wiring of its 16 extracted cells and no added capacitor. Switches precharge both RBLs to VDD and open at 10 ns, and the selected RWL rises at 20 ns. The bench sets each cell's data with .ic, which acts through the transient's operating point because the transient runs without uic. It strobes both bitlines 200 ns after RWL crosses VDD/2. A reference-based sense amplifier sees swing_mv. You can change the data of the selected cells with the parameters sel_a and sel_b, and that of the unselected cells with rest_a and rest_b.
 
