@@ -398,6 +398,11 @@ def drv_deck(cells, steps):
     names = names_of(cells)
     count = len(names)
     lines = [f"* crave8t retention butterflies of {count} cells", "vsweepq sweepq 0 0", "vsweepqb sweepqb 0 0"]
+
+    # Tie every node to ground through 1e18 Ohm
+    # Without it, Newton fails at the first point of a sweep whose free node a sub-threshold
+    # pull-up holds near VDD, at sf_cold. 1e-18 S is a thousandth of the gmin on each junction.
+    lines.append(".option rshunt=1e18")
     for index, name in enumerate(names):
         lines += [f"vsupply{index} vdd{index} 0 0.4",
                   f"vbitline{index} bl{index} 0 0.4",
@@ -409,6 +414,9 @@ def drv_deck(cells, steps):
     for step in steps:
         if len(step.supplies) != count:
             raise BatchError(f"step {step.tag} has {len(step.supplies)} supplies for {count} cells")
+
+        # Reload the circuit, which drops state left by an earlier stalled point
+        control.append("reset")
         for index, supply in enumerate(step.supplies):
             bitline = supply if step.level == "vdd" else 0.0
             control += [f"alter vsupply{index} dc = {supply:.6g}", f"alter vbitline{index} dc = {bitline:.6g}"]

@@ -183,7 +183,7 @@ def statistics(figures, reasons=None):
     figures = np.asarray(figures, dtype=float)
     good = figures[np.isfinite(figures)]
     failed = len(figures) - len(good)
-    reason = "; ".join(list((reasons or {}).values())[:2])
+    reason = "; ".join(list(dict.fromkeys((reasons or {}).values()))[:2])
     if len(good) < 2:
         return Figure(math.nan, math.nan, len(figures), failed, reason or "fewer than 2 samples")
     return Figure(float(np.mean(good)), float(np.std(good, ddof=1)), len(figures), failed, reason)
@@ -355,7 +355,9 @@ class Search:
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             list(pool.map(one, entries))
         drawn = sum(math.isfinite(entry.area) for entry in entries)
-        self.say(f"  drew {drawn} of {len(entries)} candidates, the layout script refused the rest")
+        refused = len(entries) - drawn
+        tail = f", the layout script refused {refused}" if refused else ""
+        self.say(f"  drew {drawn} of {len(entries)} candidates{tail}")
 
     def holds(self, entries):
         """Take the nominal hold SNM at 0.4 V of each candidate from the equations"""

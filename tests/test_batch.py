@@ -5,7 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from crave import batch, post, spice
+from crave import batch, post, sizing, spice
+
+from decks import sed
 
 VDD = 0.5
 WRITE = "build/benches/write.spice"
@@ -285,3 +287,35 @@ def test_failed_deck_counts_its_cells_as_failed(tmp_path, report):
     found = batch.run_jobs([job], workers=1, say=report)[0]
     assert np.all(np.isnan(found.values)) and sorted(found.reasons) == [0, 1]
     assert "deck failed" in found.reasons[0]
+
+
+# Write-capable candidate whose draw 5 at sf_cold stalled Newton at 340 mV in crave search
+STALLED = {"pull_up": (0.42, 0.275), "pull_down": (0.84, 0.20), "access": (2.00, 0.40)}
+STALLED_STEPS = ("vdd_320", "vdd_340")
+
+
+def test_retention_deck_converges_where_newton_stalled(built, tmp_path, report):
+    netlist = sizing.rewrite(batch.NETLIST, STALLED, tmp_path / "crave8t.spice")
+    steps = [step for step in batch.coarse_plan(20) if step.tag in STALLED_STEPS]
+    deck = tmp_path / "drv.spice"
+    deck.write_text(batch.drv_deck(20, steps))
+    names = [batch.CELL] * 20
+
+    def one(text):
+        try:
+            return batch.run_cells(text, names, "sf_cold", None, 5, tmp_path, [netlist], "sky130")
+        except spice.SpiceError as error:
+            return error
+
+    # Run the deck as written and without its shunts
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        shunted, unshunted = pool.map(one, [deck.read_text(), sed(built, "drv_batch_unshunted.sed", deck)])
+    report(f"without the shunts: {unshunted}")
+    assert isinstance(unshunted, spice.SpiceError) and "transient fallback" in str(unshunted)
+
+    # Check that every cell gives a signed SNM at both supplies
+    assert not isinstance(shunted, spice.SpiceError), f"the shunted deck was refused: {shunted}"
+    for step in steps:
+        signed = [batch.signed(pair) for pair in batch.step_curves(shunted, step, 20)]
+        report(f"{step.tag}: signed SNM of 20 cells from {min(signed) * 1e3:.2f} to {max(signed) * 1e3:.2f} mV")
+        assert len(signed) == 20 and all(np.isfinite(signed))

@@ -103,6 +103,13 @@ def test_statistics_against_hand_calculation():
     assert (found.value, found.sigma, found.count, found.failed) == (12.0, 2.0, 3, 0)
 
 
+def test_statistics_name_each_reason_once():
+    found = search.statistics([10.0, math.nan, math.nan, math.nan, 14.0],
+                              {1: "deck failed", 2: "deck failed", 3: "no crossing"})
+    assert (found.count, found.failed) == (5, 3)
+    assert found.reason == "deck failed; no crossing"
+
+
 def test_nominal_room_for_mismatch(limits):
     # Meet the write row nominally by 40 mV, against 4.2 sigma of 10 mV of room, then of 9 mV
     made = entry(0.40, write=(90.0, 0.0))

@@ -67,7 +67,17 @@ rforceq forceq xdut.q \{rq\}
 vforceqb forceqb 0 0
 rforceqb forceqb xdut.qb \{rqb\}
 
+* Tie every node to ground through 1e18 Ohm
+* Without it, Newton can fail at the first point of a sweep whose free node a sub-threshold
+* pull-up holds near VDD, at sf_cold. 1e-18 S is a thousandth of the gmin on each junction.
+.option rshunt=1e18
+
 .control
+* Drop the transient fallback of the operating point
+* A fallback can leave a node unsettled. A sweep that stops short then ends below its supply,
+* and the post script fails the run.
+optran 1 1 1 0 10u 0
+
 * Lay out the coarse grid and the refinement inside the last rise of the signed SNM
 let lowest = 0.02
 let coarse = 0.02
@@ -116,6 +126,11 @@ foreach level vdd vss
     end
 
     if run
+      * Reload the circuit before each supply
+      * A run carries state from one analysis to the next. After a stalled point of an earlier
+      * sweep, later sweeps at sf_cold and ss_cold came out tens of mV off the same supply run alone.
+      reset
+      optran 1 1 1 0 10u 0
       let millivolts = floor(supply * 1000 + 0.5)
       let sweep_step = supply / points
       let bitline = supply * (1 - low)
