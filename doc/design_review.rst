@@ -45,7 +45,7 @@ Findings of the first review
      - major
      - Supplies from 0.02 V to 0.60 V, refined to 5 mV around the crossing, and a post script that exits non-zero when no crossing is bracketed.
      - Unit cases of the post script for a series that never crosses, crosses at either end or crosses twice, and the drv bench at tt and sf_cold.
-     - The drv bench (xschem/tb_drv.sch) sweeps from 0.02 V to 0.60 V and refines to 5 mV below the last coarse supply at which the cell turns bistable. ``signoff run`` prints 16 figures at each of the seven corners on the extracted cell, doc/reports/drv.rst gives them, and the row is met. tests/test_drv.py holds the unit cases of the post script (never crosses, crosses at the first or the last step, crosses twice, crossing not refined, missing and garbled files) and the transient check of the figure at tt.
+     - The drv bench (xschem/tb_drv.sch) sweeps from 0.02 V to 0.60 V and refines to 5 mV inside the bracket of the last rise of the signed SNM through zero, which the post script writes back to the bench. ``signoff run`` on commit 1b3a6ae printed 16 figures at each of the seven corners on the extracted cell, doc/reports/drv.rst gives them, and the row is met. tests/test_drv.py holds the unit cases of the post script (never crosses, crosses at the first or the last step, crosses twice, crossing not refined, a cell that opens alone two coarse steps below its last rise, missing and garbled files) and the transient check of the figure at tt.
    * - R6
      - At ss_cold the read stack moved RBL by 3 to 18 mV in 200 ns and a write took 57 to 193 us, so both pattern rows failed with a cycle sized for tt.
      - major
@@ -63,7 +63,7 @@ Findings of the first review
      - major
      - Every mismatch row is sized for mean minus 4.2 sigma with crave's 200-sample run, and make yield-long compares only the 1% quantile with its interval.
      - Each mismatch row rerun on the extracted netlist with the instance order permuted, and the yield-long report.
-     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin, read_swing and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner, on commit cba49a8. No row changes its verdict with the order. hold_snm and leakage stay met in both orders, write_margin misses fs_cold and fs_hot in both, and read_swing misses ss_cold, sf_cold and fs_cold in both, as they do in the sign-off. drv is met at the six corners where it has a figure, but at ss_cold the batched drv deck gave no figure for any of the 16 samples in either order. In those samples the 5 mV refinement missed the crossing of the signed SNM that the post script takes. The drv bench shares that weakness (doc/attempts/write_margin.rst), and until it refines where the signed SNM crosses zero, R8's rerun of drv is not met.
+     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin, read_swing and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner, on commit cba49a8. No row changes its verdict with the order. hold_snm and leakage stay met in both orders, write_margin misses fs_cold and fs_hot in both, and read_swing misses ss_cold, sf_cold and fs_cold in both, as they do in the sign-off. drv is met at the six corners where it has a figure, but at ss_cold the batched drv deck gave no figure for any of the 16 samples in either order. In those samples the 5 mV refinement missed the crossing of the signed SNM that the post script takes. The drv bench and the batched retention deck now refine inside the last rise of the signed SNM and reload the circuit before each supply, and ``signoff run`` on the sources of commit 0f851c3 gave a figure for all 16 extracted samples at ss_cold (doc/reports/drv.rst). The permuted rerun on commit 0f851c3 was started and stopped before it finished, to leave the cores to crave search, so R8's rerun of drv stays open until ``make permuted`` runs again.
 
 Cases of the second review
 --------------------------
@@ -94,3 +94,41 @@ The second review found three cases by reading the plan and the specification. E
      - The model has a minimum access supply of 500 mV. Below it a write turns the addressed word to X and a read returns X, and an Icarus test shows both.
      - None yet. Nothing was simulated, since the view does not exist.
      - Not built. Open under crave:unbuilt:view/verilog.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Covered by
+     - Status
+   * - T1
+     - The write-capable latch, pull-ups 0.42/0.275, pull-downs 0.84/0.20 and access devices 2.00/0.40, meets write_margin at 3 sigma but gives 42.2 mV at 4.2 sigma at fs_hot, and its DRV at sf_cold had no full 200-sample run.
+     - blocker
+     - The 200-sample runs of the adopted and rejected candidates in doc/reports/sizing.rst, and the signed-off rows on the extracted cell.
+     - Open. doc/reports/sizing.rst holds the 200-sample run of the candidate from ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty. It gives 46.0 mV of write at fs_hot at mean minus 4.2 sigma and 353.7 mV of drv at sf_cold at mean plus 4.2 sigma over the samples with a figure. No latch is adopted yet, and crave8t:spec:write_margin stays open.
+   * - T2
+     - crave search judged candidates on the samples that gave a figure, 242 write and 71 drv samples of one candidate having none.
+     - blocker
+     - A 200-sample run at sf_cold and fs_hot with every sample resolved, and unit cases of a sample that opens below its last rise.
+     - Built. The drv bench and crave's batched retention deck refine inside the last rise of the signed SNM, shunt every node through 1e18 Ohm and reload the circuit before each supply, and the write bench and batch judge the start against the cell's own trip. A sample with no figure counts as a miss of its row, and doc/reports/sizing.rst lists each one by corner and row. tests/test_drv.py and tests/test_batch.py hold the unit cases. ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty, ran 200 samples of the committed cell and of the candidate at sf_cold, ss_cold, fs_cold and fs_hot. Every sample of the committed cell gave a figure, and every write sample of the candidate. Two drv decks of the candidate, 40 samples at sf_cold and ss_cold, still needed the transient fallback and count as misses under crave:cases:drv_batch_fallback.
+   * - T3
+     - The asymmetric read buffer does not fit floorplan 5 and does not reach sf_cold there.
+     - major
+     - The fourth read attempt, drawn, with its figures on the extracted cell or column.
+     - Open. Floorplan 5 is not drawn, and crave8t:spec:read_swing stays open.
+   * - T4
+     - The write bench timed only Q falling, 2.3 us at ss_cold, while a complete write there took 57 to 193 us, and the wake bench's stop time came from the 0.5 V read current.
+     - major
+     - The write bench's two-direction times against a transient waveform, and the wake bench at ss_cold giving a figure.
+     - Half built. The write bench times a write of 0 and a write of 1 from WWL at VDD/2 until the rising node is within 10% of VDD, and prints the slower as twrite_ns. ``signoff run`` on commit 1b3a6ae gave a slowest write of 372 us at ss_cold and 1.93 ms at sf_cold over 16 extracted samples (doc/reports/write.rst). tests/test_write.py checks both write times at tt against the bench's own waveform and a second transient on fixed steps. The wake bench is not built, and the stretch row wakeup stays not measured.
+   * - T5
+     - A pattern slice with a write pulse sized for a complete write at ss_cold takes hours on two cores.
+     - major
+     - The CI budget report with the pattern and wake stages timed on two cores.
+     - Open. The arrays and the pattern bench are not built, under crave8t:spec:pattern_state and crave8t:spec:pattern_read.

@@ -50,4 +50,4 @@ Both benches changed after these attempts. The drv bench and crave's batched ret
 What is left
 ------------
 
-The write at fs_hot needs about 45 mV more mean than the starting sizes give to meet the row at 3 sigma, and about 55 mV more at 4.2 sigma. Attempt 3 shows that the 3 sigma figure is within reach with a stronger access device and a slightly longer pull-up, so the row is not out of reach. Two things stand between those sizes and sign-off. The drv bench must refine where the signed SNM crosses zero rather than where the forcing current first turns bistable. The same weakness shows at the committed sizes, where the batched drv deck of doc/reports/permuted.rst on commit cba49a8 gave no figure for any of the 16 extracted samples at ss_cold, in the extracted order and in a permuted order. The low-node lift of a half-selected cell with a strong access device is a stability question of its own, which the write bench's start window should not settle alone. The row stays open with its best signed-off figure, 7.0 mV at fs_hot at the starting sizes.
+The write at fs_hot needs about 45 mV more mean than the starting sizes give to meet the row at 3 sigma, and about 55 mV more at 4.2 sigma. Attempt 3 shows that the 3 sigma figure is within reach with a stronger access device and a slightly longer pull-up, so the row is not out of reach. On the changed benches, ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty, ran 200 samples of the 0.84/0.20 candidate at sf_cold, ss_cold, fs_cold and fs_hot. Every write sample gave a figure. Its write at fs_hot is 46.0 mV at mean minus 4.2 sigma, 4.0 mV short, and its drv at sf_cold is 353.7 mV at mean plus 4.2 sigma over the 180 samples with a figure, 3.7 mV over. Two drv decks of 20 samples, one at sf_cold and one at ss_cold, still needed ngspice's transient fallback and count as misses (crave:cases:drv_batch_fallback). The write row against the drv row at the skewed corners is the trade that the next search settles. The row stays open with its best signed-off figure, 7.0 mV at fs_hot at the starting sizes.

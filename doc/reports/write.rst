@@ -64,7 +64,7 @@ crave's batched write bench judges its starts the same way, so that crave search
 The operating point
 -------------------
 
-The bench must find every point from .nodeset without ngspice's transient fallback, which can leave a node unsettled. In all 112 runs of the extracted cell below, the first point of each write sweep and the operating point of each transient converge by direct Newton iteration from .nodeset, even with gmin stepping and source stepping switched off (``optran 1 0 0 0 10u 0`` in a copy of each run's deck). The fallback that ``signoff run`` reported appeared instead at a later point of a sweep.
+The bench must find every point from .nodeset without ngspice's transient fallback, which can leave a node unsettled. In 112 runs of the extracted cell, 16 samples at each corner, the first point of each write sweep and the operating point of each transient converge by direct Newton iteration from .nodeset, even with gmin stepping and source stepping switched off (``optran 1 0 0 0 10u 0`` in a copy of each run's deck). The fallback that ``signoff run`` reported appeared instead at a later point of a sweep.
 
 At sf_cold, with WWL at VDD, the cell has a third stable state with both nodes between the rails. In sample 11 of the extracted cell at sf_cold it lies at Q = 0.245 V and QB = 0.201 V with both bitlines at VDD. The WBLB sweep of that sample falls through the trip at 223 mV into that state, with Q at 0.26 V and QB at 0.18 V, and stays there down to 163 mV. There the state vanishes, and from the last point Newton needs 127 iterations to reach the written state, with Q at 0.50 V. ngspice allows 50 iterations for a point of a DC sweep (itl2) and 100 for its retry (itl1). Gmin stepping and source stepping also failed from there, so only the transient fallback gave the point. Where the cell's currents are about 0.2 pA, Newton creeps past the vanished state by about 0.05 mV of Q an iteration before it leaves it.
 
@@ -80,7 +80,7 @@ Each direction first runs 20 ms on steps of up to 10 us, ten times the slowest w
 Results of this bench
 ---------------------
 
-The extracted figures below come from ``taskset -c 0,1,2 signoff sim signoff/crave8t.toml write --corner CORNER --samples 16`` at each corner, on commit COMMIT. taskset only limits the run to three cores. None of the 112 runs needed the transient fallback, failed, or left a direction without a write time. Their wtm_mv gives the same mean minus 3 sigma as the older bench's runs in the next section, to 0.1 mV at every corner.
+The extracted figures below come from ``signoff run signoff/crave8t.toml`` on commit 1b3a6ae, 16 samples at each of the seven corners. None of the 112 runs needed the transient fallback, failed, or left a direction without a write time. Their wtm_mv gives the same mean minus 3 sigma as the older bench's runs in the next section, to 0.1 mV at every corner.
 
 .. list-table:: Lift of the low node at the first point of the write sweeps, lift_mv
    :header-rows: 1

@@ -24,7 +24,7 @@ In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let 
 | MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
 | MRG, MRA | nfet_01v8 | 1.00/0.80 | read buffer and read access |
 
-The latch has the sizes of the design review. crave search kept them, because no candidate of its run met every row while keeping hold_snm and drv, and the two sizes that came nearest gave no figure in some runs of the drv and write benches on the extracted cell (doc/reports/sizing.rst, doc/attempts/write_margin.rst). The read stack is 0.80 um long, not the review's 0.50 um, because at 0.50 um the extracted bitline load left read_swing_tt at 89.8 mV (doc/reports/read.rst).
+The latch has the sizes of the design review. crave search kept them, because no candidate of its runs met every row while keeping hold_snm and drv. The nearest write-capable sizes fall 4.0 mV short of write_margin at fs_hot and 3.7 mV over drv at sf_cold at 4.2 sigma (doc/reports/sizing.rst, doc/attempts/write_margin.rst). The read stack is 0.80 um long, not the review's 0.50 um, because at 0.50 um the extracted bitline load left read_swing_tt at 89.8 mV (doc/reports/read.rst).
 
 The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The cell is 8.18 um by 1.75 um, and its bounding box of 14.315 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
 
@@ -150,7 +150,7 @@ It prints the fit, the 1% and 0.1% quantiles of the tail model and of a plain no
 
 The leak bench sets its two cells with .nodeset and refuses a run whose cells did not settle in opposite full-rail states, because .ic does not act in an operating point. The hold bench keeps the latch closed and forces Q, then QB, through resistors that switch between 1 mOhm and 1e18 Ohm, once with WBL and WBLB at VDD and once at VSS. Its post script, `python3 -m crave.post hold`, reads the four curves from the run folder and prints the figures. It fails with the reason when a curve is missing, empty, garbled or not monotonic.
 
-The drv bench repeats the hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, at each write-bitline level. It forces the nodes through 100 Ohm rather than 1 mOhm, because at 1 mOhm the forcing current cannot resolve the femtoampere currents of the sf_cold corner. After the coarse grid of each level it runs `python3 -m crave.post refine`, which takes the signed SNM at every coarse supply and writes back the bracket of its last rise through zero, from the highest coarse supply at which the signed SNM is at or below zero to the next. The bench reads the bracket with ngspice's load command and sweeps again in 5 mV steps inside it. The forcing current at the cold corners is a few femtoamperes, too close to ngspice's abstol to say where the cell turns bistable, so the bench no longer refines where that current turns. Its post script, `python3 -m crave.post drv`, takes the signed SNM of the smaller lobe at every supply and prints the supply above which it stays positive, interpolated between the two supplies that bracket it. A cell may turn bistable more than once, as one schematic sample at sf_cold does at 235 mV and again at 250 mV, and it loses its data in between, so the last rise is the retention voltage. The post script prints how often each level rose as drv_rises_vdd and drv_rises_vss.
+The drv bench repeats the hold butterfly at supplies from 0.02 V to 0.60 V in 20 mV steps, at each write-bitline level. It forces the nodes through 100 Ohm rather than 1 mOhm, because at 1 mOhm the forcing current cannot resolve the femtoampere currents of the sf_cold corner. After the coarse grid of each level it runs `python3 -m crave.post refine`, which takes the signed SNM at every coarse supply and writes back the bracket of its last rise through zero, from the highest coarse supply at which the signed SNM is at or below zero to the next. The bench reads the bracket with ngspice's load command and sweeps again in 5 mV steps inside it. The forcing current at the cold corners is a few femtoamperes, too close to ngspice's abstol to say where the cell turns bistable, so the bench no longer refines where that current turns. Its post script, `python3 -m crave.post drv`, takes the signed SNM of the smaller lobe at every supply and prints the supply above which it stays positive, interpolated between the two supplies that bracket it. A cell may turn bistable more than once, and it loses its data in between, so the last rise is the retention voltage. The post script prints how often each level rose as drv_rises_vdd and drv_rises_vss. The bench ties every node to ground through 1e18 Ohm, reloads the circuit with reset before each supply and deselects ngspice's transient fallback. Without the shunts Newton failed at the first point of some sweeps at sf_cold, and without the resets a stalled point spoiled the later sweeps of the same run (doc/reports/drv.rst, Convergence). The batched retention deck does the same.
 
 The post script refuses a run, with the reason, in these cases.
 
