@@ -845,7 +845,8 @@ def write_report(saved, path, command, commit):
         lines.append("")
 
         # List the samples without a figure, each a miss of its row
-        unresolved = [[corner.name, limits_[figure].row, str(value.failed), value.reason or "-"]
+        unresolved = [[corner.name, limits_[figure].row, str(value.failed),
+                       (value.reason or "-").replace(f"{spice.ROOT}/", "")]
                       for corner in corners for figure in MISMATCH
                       if (value := entry.monte.get((figure, corner.name))) is not None and value.failed]
         if unresolved:

@@ -240,6 +240,8 @@ def test_report_lists_unresolved_samples_by_corner_and_row(tmp_path, report):
     made.monte["drv", "fs_hot"] = search.statistics([250.0] * 198 + [math.nan] * 2,
                                                     {198: "no crossing", 199: "not refined"})
     made.monte["write", "sf_cold"] = search.statistics([120.0] * 199 + [math.nan], {5: "flipped before the sweep"})
+    made.monte["hold", "sf_cold"] = search.statistics([80.0] * 180 + [math.nan] * 20,
+                                                      {180: f"deck failed in {search.spice.ROOT}/build/run_1"})
     run = search.Search([reference.candidate, made.candidate], corners, tmp_path, workers=1, say=report)
     run.entries, run.reference = [reference, made], reference
     written = search.write_report(run.save(tmp_path / "search.json"), tmp_path / "sizing.rst", "crave search", "c0ffee")
@@ -250,4 +252,5 @@ def test_report_lists_unresolved_samples_by_corner_and_row(tmp_path, report):
     assert text.count("Every sample gave a figure.") == 1
     assert "   * - sf_cold\n     - write_margin\n     - 1\n     - flipped before the sweep" in text
     assert "   * - fs_hot\n     - drv\n     - 2\n     - no crossing; not refined" in text
+    assert "     - 20\n     - deck failed in build/run_1" in text
     assert "drv, where 2 samples gave no figure" in text

@@ -185,11 +185,11 @@ These samples gave no figure, and each counts as a miss of its row.
    * - sf_cold
      - drv
      - 20
-     - deck failed: ngspice found an operating point in /work/main/build/search-resolved/monte/pu0.42x0.275_pd0.84x0.2_ac2x0.4/drv/run_dsl8h2pe only by its transient fallback ("Transient op started"), so a node may float or be unsettled
+     - deck failed: ngspice found an operating point in build/search-resolved/monte/pu0.42x0.275_pd0.84x0.2_ac2x0.4/drv/run_dsl8h2pe only by its transient fallback ("Transient op started"), so a node may float or be unsettled
    * - ss_cold
      - drv
      - 20
-     - deck failed: ngspice found an operating point in /work/main/build/search-resolved/monte/pu0.42x0.275_pd0.84x0.2_ac2x0.4/drv/run_5s2gqeyq only by its transient fallback ("Transient op started"), so a node may float or be unsettled
+     - deck failed: ngspice found an operating point in build/search-resolved/monte/pu0.42x0.275_pd0.84x0.2_ac2x0.4/drv/run_5s2gqeyq only by its transient fallback ("Transient op started"), so a node may float or be unsettled
 
 Chosen sizes
 ------------
