@@ -123,7 +123,8 @@ def main(argv=None):
                 line += [mean, sigma, value, "met" if met else "unmet", resolved]
                 if figures.reasons:
                     unresolved.append([row, corner, label, len(figures.reasons),
-                                       "; ".join(list(dict.fromkeys(figures.reasons.values()))[:2])])
+                                       "; ".join(list(dict.fromkeys(figures.reasons.values()))[:2])
+                                       .replace(f"{ROOT}/", "")])
             rows.append(line)
             print(f"{row:13s} {corner:8s} extracted {line[4]:8.2f} ({line[5]}, {line[6]} figures), "
                   f"permuted {line[9]:8.2f} ({line[10]}, {line[11]} figures)", flush=True)
