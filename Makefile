@@ -62,7 +62,7 @@ search: all
 # Judge the committed cell and the nearest write-capable candidate at the four skewed and slow corners
 search-resolved: all
 	$(PYTHON) -m crave.cli search --candidates studies/write_capable.csv --corners sf_cold,ss_cold,fs_cold,fs_hot \
-	  --samples 200 --best 1 --workers 6 --out build/search-resolved --report doc/reports/sizing.rst
+	  --samples 200 --best 1 --workers 6 --out build/search-resolved --report doc/reports/sizing_resolved.rst
 
 # Rerun the mismatch rows on the extracted cell with its devices in a permuted order, after a sign-off run
 permuted: all

@@ -110,13 +110,13 @@ Findings of the third review
    * - T1
      - The write-capable latch, pull-ups 0.42/0.275, pull-downs 0.84/0.20 and access devices 2.00/0.40, meets write_margin at 3 sigma but gives 42.2 mV at 4.2 sigma at fs_hot, and its DRV at sf_cold had no full 200-sample run.
      - blocker
-     - The 200-sample runs of the adopted and rejected candidates in doc/reports/sizing.rst, and the signed-off rows on the extracted cell.
-     - Open. doc/reports/sizing.rst holds the 200-sample run of the candidate from ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty. It gives 46.0 mV of write at fs_hot at mean minus 4.2 sigma and 353.7 mV of drv at sf_cold at mean plus 4.2 sigma over the samples with a figure. No latch is adopted yet, and crave8t:spec:write_margin stays open.
+     - The 200-sample runs of the adopted and rejected candidates in doc/reports/sizing.rst and doc/reports/sizing_resolved.rst, and the signed-off rows on the extracted cell.
+     - Open. doc/reports/sizing_resolved.rst holds the 200-sample run of the candidate from ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty. It gives 46.0 mV of write at fs_hot at mean minus 4.2 sigma and 353.7 mV of drv at sf_cold at mean plus 4.2 sigma over the samples with a figure. No latch is adopted yet, and crave8t:spec:write_margin stays open.
    * - T2
      - crave search judged candidates on the samples that gave a figure, 242 write and 71 drv samples of one candidate having none.
      - blocker
      - A 200-sample run at sf_cold and fs_hot with every sample resolved, and unit cases of a sample that opens below its last rise.
-     - Built. The drv bench and crave's batched retention deck refine inside the last rise of the signed SNM, shunt every node through 1e18 Ohm and reload the circuit before each supply, and the write bench and batch judge the start against the cell's own trip. A sample with no figure counts as a miss of its row, and doc/reports/sizing.rst lists each one by corner and row. tests/test_drv.py and tests/test_batch.py hold the unit cases. ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty, ran 200 samples of the committed cell and of the candidate at sf_cold, ss_cold, fs_cold and fs_hot. Every sample of the committed cell gave a figure, and every write sample of the candidate. Two drv decks of the candidate, 40 samples at sf_cold and ss_cold, still needed the transient fallback and count as misses under crave:cases:drv_batch_fallback.
+     - Built. The drv bench and crave's batched retention deck refine inside the last rise of the signed SNM, shunt every node through 1e18 Ohm and reload the circuit before each supply, and the write bench and batch judge the start against the cell's own trip. A sample with no figure counts as a miss of its row, and doc/reports/sizing_resolved.rst lists each one by corner and row. tests/test_drv.py and tests/test_batch.py hold the unit cases. ``make search-resolved`` on the sources of commit 0f851c3, which its report names 1b3a6ae-dirty, ran 200 samples of the committed cell and of the candidate at sf_cold, ss_cold, fs_cold and fs_hot. Every sample of the committed cell gave a figure, and every write sample of the candidate. Two drv decks of the candidate, 40 samples at sf_cold and ss_cold, still needed the transient fallback and count as misses under crave:cases:drv_batch_fallback.
    * - T3
      - The asymmetric read buffer does not fit floorplan 5 and does not reach sf_cold there.
      - major

@@ -45,7 +45,7 @@ With 0.20 um pull-downs, write_margin was met at every corner over the samples t
 - The write bench refused the samples whose low node sat above its start window of 20% of VDD with WWL asserted and both bitlines at VDD, at 101 to 153 mV. Below threshold a 2.00/0.40 access device is stronger against a 0.84/0.20 pull-down than 1.50/0.30 is against 0.84/0.30, so it lifts the low node of a half-selected cell further.
 - The drv bench gave no figure where its forcing current turned bistable one or two coarse steps below the supply at which the signed SNM turned positive, so that its 5 mV refinement lay below the crossing that the post script takes. In three sf_cold samples of the first set the signed SNM stayed 5 to 12 mV below zero over the whole refinement.
 
-Both benches changed after these attempts. The drv bench and crave's batched retention bench now refine inside the bracket of the last rise of the signed SNM (doc/reports/drv.rst), and the write bench and crave's batched write bench judge the start against the cell's own trip rather than 20% of VDD (doc/reports/write.rst). doc/reports/sizing.rst gives crave search's 200-sample runs of the 0.84/0.20 candidate on those benches.
+Both benches changed after these attempts. The drv bench and crave's batched retention bench now refine inside the bracket of the last rise of the signed SNM (doc/reports/drv.rst), and the write bench and crave's batched write bench judge the start against the cell's own trip rather than 20% of VDD (doc/reports/write.rst). doc/reports/sizing_resolved.rst gives crave search's 200-sample runs of the 0.84/0.20 candidate on those benches.
 
 What is left
 ------------

@@ -24,7 +24,7 @@ In retention you hold WWL and RWL low. You may leave WBL and WBLB at VDD or let 
 | MAL, MAR | nfet_01v8 | 1.50/0.30 | write access |
 | MRG, MRA | nfet_01v8 | 1.00/0.80 | read buffer and read access |
 
-The latch has the sizes of the design review. crave search kept them, because no candidate of its runs met every row while keeping hold_snm and drv. The nearest write-capable sizes fall 4.0 mV short of write_margin at fs_hot and 3.7 mV over drv at sf_cold at 4.2 sigma (doc/reports/sizing.rst, doc/attempts/write_margin.rst). The read stack is 0.80 um long, not the review's 0.50 um, because at 0.50 um the extracted bitline load left read_swing_tt at 89.8 mV (doc/reports/read.rst).
+The latch has the sizes of the design review. crave search kept them, because no candidate of its runs met every row while keeping hold_snm and drv. The nearest write-capable sizes fall 4.0 mV short of write_margin at fs_hot and 3.7 mV over drv at sf_cold at 4.2 sigma (doc/reports/sizing_resolved.rst, doc/attempts/write_margin.rst). The read stack is 0.80 um long, not the review's 0.50 um, because at 0.50 um the extracted bitline load left read_swing_tt at 89.8 mV (doc/reports/read.rst).
 
 The schematic is xschem/crave8t.sch and its symbol xschem/crave8t.sym. The layout is painted by the Magic script layout/crave8t.tcl into build/mag/crave8t.mag and build/gds/crave8t.gds. It holds its own n-tap and p-tap, carries VDD on a met1 rail along the bottom edge and VSS along the top edge, the bitlines on vertical met2 and the word lines on horizontal met3. Cells mirror about their top and bottom edges in an array. The cell is 8.18 um by 1.75 um, and its bounding box of 14.315 um2 is over the specification's 12 um2 (doc/reports/layout.rst).
 
@@ -116,7 +116,7 @@ Where no candidate meets every row, crave keeps only the candidates that meet th
 
 crave refuses a candidate with a size that is not a number, is under the kit's minimum of 0.42 um width or 0.15 um length, or lies off the 0.005 um grid, and names the pair and the reason. The search drops a candidate that the layout script refuses to draw. The script draws every candidate of the grid. Where the access device is less than 0.58 um wider than its pull-down, the notch beside MNR has no room for the p-tap, which then moves to the end of the read stack at a cost of 0.305 um of width.
 
-`make search` runs the sizing run of doc/reports/sizing.rst. Its candidates, written by studies/sizing_candidates.py, are the grid's candidates whose access device is at least 0.58 um wider than the pull-down, the ones that the layout script drew when the run began. It gives the Monte Carlo to the best two.
+`make search` runs the sizing run of doc/reports/sizing.rst. Its candidates, written by studies/sizing_candidates.py, are the grid's candidates whose access device is at least 0.58 um wider than the pull-down, the ones that the layout script drew when the run began. It gives the Monte Carlo to the best two. `make search-resolved` runs the committed cell and the write-capable sizes of studies/write_capable.csv with 200 samples at sf_cold, ss_cold, fs_cold and fs_hot, and writes doc/reports/sizing_resolved.rst, which lists every sample that gave no figure.
 
 A batched deck that ngspice or one of crave's checks refuses gives no figure for any of its cells, and each counts as a failed sample with the reason, so that a long search goes on and the row of that candidate fails.
 
