@@ -173,7 +173,7 @@ With the write-capable candidate of the sizing study (pull-ups 0.42/0.275, pull-
 
 A run also carries state from one analysis to the next. In the deck of draw 5 the sweeps from the QB sweep at 440 mV on gave curves 94 to 100 mV away from the same steps run alone, while the deck without its 340 mV step gave the lone curves to the last digit. The bench showed the same without any fallback. At ss_cold, extracted sample 6 with the bitlines at VSS gave a signed SNM of -2.8 mV at 160 mV in the full run and +18.4 mV with the 160 mV step run alone. With Q forced to 0 V its QB stood at 77 mV in the full run and at 150 mV alone. Extracted sample 2 at ss_cold gave 177.8 mV with the bitlines at VDD in one run and 226.4 mV in another that differed only by the shunts. With ``reset`` before each supply, samples 2, 6 and 7 at ss_cold give the same figure at each bitline level with and without the shunts to 0.12 mV. The one exception is sample 7 at VDD without the shunts, whose 155 mV sweep jumped to a false point after source stepping. The full coarse deck of draw 5 then gives curves at 460 mV and 300 mV within 0.32 mV of those steps run alone without shunts. The resets cost about a quarter more run time in the batched deck, 67 s against 53 s, and 5.1 s against 4.9 s in the bench.
 
-The bench deselects the transient fallback with ``optran 1 1 1 0 10u 0``, so a sweep that would need it stops short of its supply and the post script fails the run. In ``signoff sim signoff/crave8t.toml drv --samples 16`` on the extracted cell with both measures, no run needed the fallback, and gmin or source stepping appeared only at ss_cold, in 4 of its 16 runs.
+The bench deselects the transient fallback with ``optran 1 1 1 0 10u 0``, so a sweep that would need it stops short of its supply and the post script fails the run. In ``signoff sim signoff/crave8t.toml drv --samples 16`` on the extracted cell with both measures, no run needed the fallback, and gmin or source stepping appeared only at ss_cold, in 4 of its 16 runs. crave's batched deck, which solves 16 or 20 cells in one matrix, still met the fallback at the first point of one sweep in three decks, two of the write-capable candidate in crave search and one of the extracted cell at ss_cold in the permuted rerun. Those samples count as misses and are listed under crave:cases:drv_batch_fallback. On the sf_cold deck of the candidate, itl1 up to 5000, tighter reltol, vntol or abstol, other pivot tolerances, the spice3 gmin and source ladders, nodesets on the free node and a descending sweep all still needed the fallback. Shunts of 1e17 Ohm cured both candidate decks, and forcing through 1 MOhm instead of 100 Ohm cured those two but not the deck of the extracted cell.
 
 Transient check
 ---------------
