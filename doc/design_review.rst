@@ -63,7 +63,7 @@ Findings of the first review
      - major
      - Every mismatch row is sized for mean minus 4.2 sigma with crave's 200-sample run, and make yield-long compares only the 1% quantile with its interval.
      - Each mismatch row rerun on the extracted netlist with the instance order permuted, and the yield-long report.
-     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin, read_swing and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner, on commit fb21fb6. hold_snm and leakage stay met in both orders, write_margin misses fs_cold and fs_hot in both, and read_swing misses ss_cold, sf_cold and fs_cold in both, as they do in the sign-off. drv is met in both orders at six corners. At ss_cold the permuted order gives 211.3 mV at mean plus 3 sigma, met, while the batched deck of the extracted order found the first point of its Q sweep at 80 mV only by ngspice's transient fallback, so its 16 samples have no figure. The drv bench, which runs one cell a run, gave a figure for all 16 extracted samples at ss_cold in ``signoff run`` on the sources of commit 0f851c3 (doc/reports/drv.rst). R8's rerun of drv stays open under crave:cases:drv_batch_fallback.
+     - doc/reports/yield.rst holds the yield-long comparison of the 1% quantile with its interval. doc/reports/sizing.rst holds crave search's 200-sample runs of hold, drv and write at all seven corners, judged at mean plus or minus 4.2 sigma, on the committed cell and the shortlisted candidates. doc/reports/permuted.rst reruns hold_snm, drv, write_margin, read_swing and leakage on the extracted cell with its devices in a permuted order, beside the extracted order, with 16 samples at each corner, on commit 6bf144a. hold_snm and leakage stay met in both orders, write_margin misses fs_cold and fs_hot in both, and read_swing misses ss_cold, sf_cold and fs_cold in both, as they do in the sign-off. drv is met in both orders at six corners. At ss_cold the permuted order gives 211.3 mV at mean plus 3 sigma, met, while the batched deck of the extracted order found the first point of its Q sweep at 80 mV only by ngspice's transient fallback, so its 16 samples have no figure. The drv bench, which runs one cell a run, gave a figure for all 16 extracted samples at ss_cold in ``signoff run`` on the sources of commit 0f851c3 (doc/reports/drv.rst). R8's rerun of drv stays open under crave:cases:drv_batch_fallback.
 
 Cases of the second review
 --------------------------
