@@ -73,11 +73,6 @@ rforceqb forceqb xdut.qb \{rqb\}
 .option rshunt=1e18
 
 .control
-* Drop the transient fallback of the operating point
-* A fallback can leave a node unsettled. A sweep that stops short then ends below its supply,
-* and the post script fails the run.
-optran 1 1 1 0 10u 0
-
 * Lay out the coarse grid and the refinement inside the last rise of the signed SNM
 let lowest = 0.02
 let coarse = 0.02
@@ -130,6 +125,10 @@ foreach level vdd vss
       * A run carries state from one analysis to the next. After a stalled point of an earlier
       * sweep, later sweeps at sf_cold and ss_cold came out tens of mV off the same supply run alone.
       reset
+
+      * Drop the transient fallback of the operating point
+      * A fallback can leave a node unsettled. A sweep that stops short then ends below its supply,
+      * and the post script fails the run.
       optran 1 1 1 0 10u 0
       let millivolts = floor(supply * 1000 + 0.5)
       let sweep_step = supply / points
