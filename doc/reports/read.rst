@@ -1,7 +1,7 @@
 Read swing at 0.5 V
 ===================
 
-This report gives the read swing of crave8t at the seven locked corners, on the extracted layout and on the schematic, with 16 mismatch samples each. The figure is swing_mv of the read bench, V(RBLB) minus V(RBLA) 200 ns after the selected RWL crosses VDD/2. In column A the selected cell holds 1 and the 15 unselected cells hold 0. In column B the selected cell holds 0 and the 15 unselected cells hold 1, so that RBLB carries their leakage. Each RBL carries its 16 cells and nothing else, so on the extracted netlist it carries the wiring of 16 extracted cells.
+This report gives the read swing of crave8t at the seven locked corners, on the extracted layout and on the schematic, with 16 mismatch samples each. The figure is swing_mv of the read bench, V(RBLB) minus V(RBLA) 200 ns after the selected RWL crosses VDD/2. In column A the selected cell holds 1 and the 15 unselected cells hold 0. In column B the selected cell holds 0 and the 15 unselected cells hold 1, so that RBLB carries their leakage. Each RBL carries its 16 cells and nothing else, so on the extracted netlist it carries the wiring of 16 extracted cells. The selected RWL rises in 1 ns from an ideal source. The figures hold only for an RWL that reaches VDD about that fast, because below threshold the read current follows the RWL level exponentially.
 
 The extracted figures come from ``signoff run signoff/crave8t.toml`` on commit 616d99b, with the read stack at 1.00/0.80. The schematic figures come from ``signoff sim signoff/crave8t.toml read --corner CORNER --schematic --samples 16`` on the same commit. Both use the seeds 1 to 16.
 

@@ -165,7 +165,7 @@ The coarse sweeps take 25 points and the refined ones 100, so that a run takes a
 
 The write bench holds WWL at VDD and sets the cell with .nodeset, because .ic does not act in a DC sweep. It sweeps WBL from VDD down to -0.3 V with Q high, then restarts the same cell with QB high and sweeps WBLB. Each trip is the bitline voltage at which the high node falls through VDD/2, and wtm_mv is the lower of the two, so a cell that flips only below 0 V prints a negative margin. The bench refuses a run whose sweep did not start with its data held, or whose cell did not flip by -0.3 V. It judges the start against the cell's own trip rather than a share of VDD, because a strong access device lifts the low node by 100 to 150 mV without losing the data. Before the write sweeps it forces Q and then QB through 100 Ohm with WWL and both bitlines at VDD, and the zeros of the forcing current are the cell's equilibria there. The start holds its data where the high node lies above the next equilibrium and the low node below it, each by more than 0.5 mV, and the bench prints the low node's lift as lift_mv. The bench turns off ngspice's transient fallback of the operating point with `optran 1 1 1 0 10u 0`, and a sweep that cannot reach its end without it fails with that reason. Two transients then write Q low at WBL = 0 V and Q high at WBLB = 0 V. Each write time runs from WWL crossing VDD/2 until the rising node is within 10% of VDD, and twrite_ns is the slower of twrite_zero_ns and twrite_one_ns. A direction that does not get there within 20 ms prints no time and keeps its run. doc/reports/write.rst gives the criterion and the figures.
 
-The read bench holds two columns of 16 cells. In column A the selected cell holds 1 and the other 15 hold 0, and in column B the selected cell holds 0 and the other 15 hold 1, so that RBLB carries the leakage of 15 read buffers whose gates are high. Each RBL carries the wiring of its 16 extracted cells and no added capacitor. Switches precharge both RBLs to VDD and open at 10 ns, and the selected RWL rises at 20 ns. The bench sets each cell's data with .ic, which acts through the transient's operating point because the transient runs without uic. It strobes both bitlines 200 ns after RWL crosses VDD/2. A reference-based sense amplifier sees swing_mv. You can change the data of the selected cells with the parameters sel_a and sel_b, and that of the unselected cells with rest_a and rest_b.
+The read bench holds two columns of 16 cells. In column A the selected cell holds 1 and the other 15 hold 0, and in column B the selected cell holds 0 and the other 15 hold 1, so that RBLB carries the leakage of 15 read buffers whose gates are high. Each RBL carries the wiring of its 16 extracted cells and no added capacitor. Switches precharge both RBLs to VDD and open at 10 ns, and the selected RWL rises at 20 ns in 1 ns, driven by an ideal source. The read figures hold only for an RWL that reaches VDD about that fast. Below threshold the read current follows the RWL level exponentially, so a driver that approaches VDD slowly costs far more swing than its delay to VDD/2. The bench sets each cell's data with .ic, which acts through the transient's operating point because the transient runs without uic. It strobes both bitlines 200 ns after RWL crosses VDD/2. A reference-based sense amplifier sees swing_mv. You can change the data of the selected cells with the parameters sel_a and sel_b, and that of the unselected cells with rest_a and rest_b.
 
 The read bench refuses a run, with the reason, in these cases.
 
